@@ -1,7 +1,7 @@
 * DOGIF core: three ICCII-, passives, bias, mid-rail buffer and range switches
 * Sense and Y pins of each conveyor come out so that the loop bench can break them.
 .subckt dogif_core iin iout vref range_lo n1 n2 x_in x_fb x_out xs_in xs_fb xs_out
-+ y_in y_fb y_out vdd vss
++ y_in y_fb y_out vmid vmid_fb vdd vss
 
 * conveyors
 Xin  y_in  x_in  xs_in  n2   vmid ibn_in  ibp_in  vdd vss iccii
@@ -11,7 +11,7 @@ Xout y_out x_out xs_out iout vmid ibn_out ibp_out vdd vss iccii
 * bias and mid-rail
 Xbias vbn vbp vdd vss biasgen
 Xmir  vbn vbp ibn_in ibn_fb ibn_out ibn_mid ibp_in ibp_fb ibp_out vdd vss biasmir
-Xmid  vref vmid ibn_mid vdd vss midbuf
+Xmid  vref vmid vmid_fb ibn_mid vdd vss midbuf
 
 * R1 and R2: one rppd unit each, 2.49 kOhm
 XR1 x_in vmid vss rppd w=1u l=9.42u b=0
