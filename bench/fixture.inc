@@ -1,0 +1,27 @@
+* DOGIF bench fixture: mid-rail, mixer model, next stage and range driver
+* The deck supplies Vsupply on vdd, Vrange on range_drive and its signal sources between ret and iin.
+
+* Set to 1 to return the mixer and the next stage through the vref feed instead of the stiff node.
+.param return_through_vref = 0
+
+* stiff mid-rail node, following the supply
+Emid mid 0 vdd 0 {vref/vdd}
+
+* system reference into the vref pin
+Rvref mid vref 10k
+
+* signal return
+Rreturn_mid ret mid {return_through_vref > 0.5 ? 1T : 1m} noisy=0
+Rreturn_vref ret vref {return_through_vref > 0.5 ? 1m : 1T} noisy=0
+
+* mixer output
+Rmixer iin ret 200k noisy=0
+Cmixer iin ret 0.2p
+
+* next stage, through the output ammeter
+Vload iout load 0
+Rload load ret 2k noisy=0
+Cload load ret 1p
+
+* range_lo driver
+Rrange range_drive range_lo 500

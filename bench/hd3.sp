@@ -1,0 +1,39 @@
+DOGIF hd3: third harmonic at 10 uA peak at f0, high range, and the ring-down after the tone
+.include $ROOT/circuit/dogif_core.spice
+.include $ROOT/circuit/dogif.spice
+.include $ROOT/bench/fixture.inc
+
+.param vdd=1.2 vref=0.6
+.param t_ramp=1u t_high=5u t_on=7u t_off=13u amplitude=10u
+
+* ramp in the low range, then switch to the high range
+Vsupply vdd 0 DC {vdd} PWL(0 0 {t_ramp} {vdd})
+Vrange range_drive 0 DC 0 PWL(0 0 {t_ramp} {vdd} {t_high} {vdd} {t_high + 1n} 0)
+
+* gated tone, its frequency set from the .ac run
+Iac ret iin DC 0 AC 1
+Vtone tone 0 SIN(0 1 8meg)
+Vgate gate 0 PWL(0 0 {t_on} 0 {t_on + 1n} 1 {t_off} 1 {t_off + 1n} 0)
+Bmixer ret mixer I = {amplitude}*v(tone)*v(gate)
+Vmixer mixer iin 0
+
+Xdogif iin iout vref range_lo vdd 0 dogif
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vload) v(gate)
+
+* high-range f0
+ac dec 200 2meg 40meg
+let response = mag(i(vload))
+let slope = deriv(response)
+meas ac tone_hz when slope=0 fall=1
+set tone_level = "$&tone_hz"
+alter @vtone[sin] = [ 0 1 $tone_level ]
+
+tran 1n 17u
+let tone_hz = 0*time + $tone_level
+wrdata hd3.dat i(vload) v(gate) tone_hz
+.endc
+.end

@@ -1,0 +1,29 @@
+DOGIF noise: input-referred noise current at f0, high range
+.include $ROOT/circuit/dogif_core.spice
+.include $ROOT/circuit/dogif.spice
+.include $ROOT/bench/fixture.inc
+
+.param vdd=1.2 vref=0.6
+
+* The mixer's 200 kOhm and the next stage's 2 kOhm are noiseless in the fixture,
+* since their noise belongs to the neighbouring blocks. The 10 kOhm vref feed keeps its own.
+Vsupply vdd 0 {vdd}
+Vrange range_drive 0 0
+Iac ret iin DC 0 AC 1
+Xdogif iin iout vref range_lo vdd 0 dogif
+
+.control
+* No save list in this deck, since ngspice then keeps no noise vectors.
+
+* high-range f0
+ac dec 200 2meg 40meg
+let response = mag(i(vload))
+let slope = deriv(response)
+meas ac f0_hz when slope=0 fall=1
+set f0_level = "$&f0_hz"
+
+noise v(load,ret) iac lin 1 $f0_level $f0_level
+let in_pa_rthz = 1e12*inoise_spectrum
+echo "in_pa_rthz = $&in_pa_rthz"
+.endc
+.end

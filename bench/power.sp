@@ -1,0 +1,22 @@
+DOGIF power: idle supply power after a ramp from zero
+.include $ROOT/circuit/dogif_core.spice
+.include $ROOT/circuit/dogif.spice
+.include $ROOT/bench/fixture.inc
+
+.param vdd=1.2 vref=0.6
+.param t_ramp=1u t_high=5u
+
+* ramp in the low range, then switch to the high range
+Vsupply vdd 0 DC {vdd} PWL(0 0 {t_ramp} {vdd})
+Vrange range_drive 0 DC 0 PWL(0 0 {t_ramp} {vdd} {t_high} {vdd} {t_high + 1n} 0)
+Xdogif iin iout vref range_lo vdd 0 dogif
+
+.control
+save i(vsupply) v(vdd)
+tran 5n 12u
+let supply_power = -v(vdd)*i(vsupply)
+meas tran idle_power_w avg supply_power from=9u to=12u
+let p_mw = 1e3*idle_power_w
+echo "p_mw = $&p_mw"
+.endc
+.end
