@@ -1,5 +1,4 @@
 * DOGIF bench fixture: mid-rail, mixer model, next stage and range driver
-* The deck supplies Vsupply on vdd, Vrange on range_drive and its signal sources between ret and iin.
 
 * Set to 1 to return the mixer and the next stage through the vref feed instead of the stiff node.
 .param return_through_vref = 0

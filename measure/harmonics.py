@@ -25,8 +25,9 @@ def whole_periods(frequency, start, end):
 def phasors(time, signal, frequency, start, periods, harmonics):
     """Complex peak amplitude of each harmonic over periods whole periods from start.
 
-    Phases are taken from the window's start. The fundamental must carry most
-    of the window's swing, or the tone is not where it was looked for.
+    Phases are taken from the window's start. The fundamental must reach at
+    least half the amplitude that the window's swing would give a pure tone,
+    or the tone is not where it was looked for.
 
     The simulator's time points are uneven, so the waveform is first resampled
     on an even grid through a cubic spline. On that grid the DFT of whole

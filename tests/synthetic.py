@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 import numpy as np
+from scipy import signal as signal_tools
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -14,6 +15,21 @@ def bandpass(frequency, f0, q, gain=1.0):
     s = 2j * np.pi * np.asarray(frequency)
     w0 = 2 * np.pi * f0
     return gain * (s * w0 / q) / (s * s + s * w0 / q + w0 * w0)
+
+
+def bandpass_response(time, signal, f0, q, gain=1.0):
+    """The time response of that bandpass to a signal sampled on an even grid."""
+    w0 = 2 * np.pi * f0
+    system = signal_tools.lti([gain * w0 / q, 0], [1, w0 / q, w0 * w0])
+    return signal_tools.lsim(system, signal, time)[1]
+
+
+def thin_out(time, seed=1, keep=0.6):
+    """Indices of an uneven subset of an even grid, first and last points kept."""
+    generator = np.random.default_rng(seed)
+    chosen = generator.random(len(time)) < keep
+    chosen[0] = chosen[-1] = True
+    return np.flatnonzero(chosen)
 
 
 def write_wrdata(path, scale_name, scale, columns):
@@ -27,9 +43,8 @@ def write_wrdata(path, scale_name, scale, columns):
         else:
             names.append(name)
             fields.append(values.astype(float))
-    lines = [" " + " ".join(f"{name:<17}" for name in names)]
-    lines += [" " + " ".join(f"{value: .10e}" for value in row) for row in zip(*fields)]
-    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    header = " " + " ".join(f"{name:<17}" for name in names)
+    np.savetxt(path, np.column_stack(fields), fmt="% .10e", header=header, comments="")
 
 
 def uneven_time(stop, step, seed=1):

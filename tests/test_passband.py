@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, passband
-from synthetic import figures, run_module, uneven_time, write_wrdata
+from synthetic import bandpass, bandpass_response, figures, run_module, thin_out, uneven_time, write_wrdata
 
 
 def gate(time, opened, closed):
@@ -16,18 +16,12 @@ def tone(time, frequency, amplitude, opened, closed, phase=0.0):
     return amplitude * np.sin(2 * np.pi * frequency * time + phase) * gate(time, opened, closed)
 
 
-def filtered(time, frequency, amplitude, gain_db, opened, closed, settle):
-    """A filter's output to that tone: the steady tone with a decaying start, a third harmonic and an offset."""
-    gain = 10 ** (gain_db / 20)
-    decay = 1 - np.exp(-np.clip(time - opened, 0, None) / settle)
-    steady = gain * amplitude * (np.sin(2 * np.pi * frequency * time - 0.4) + 0.003 * np.sin(6 * np.pi * frequency * time))
-    return 2e-6 + steady * decay * gate(time, opened, closed)
-
-
 def test_gain_of_a_known_tone():
-    time = uneven_time(7e-6, 1 / 6.4e6 / 60)
+    time = np.arange(0, 7e-6, 0.5e-9)
     source = tone(time, 6.4e6, 10e-6, 1e-6, 6e-6)
-    output = filtered(time, 6.4e6, 10e-6, -1.3, 1e-6, 6e-6, 0.2e-6)
+    output = 2e-6 + bandpass_response(time, source, 6.4e6, 5, 10 ** (-1.3 / 20))
+    kept = thin_out(time)
+    time, source, output = time[kept], source[kept], output[kept]
     start, periods = passband.settled_window(time, gate(time, 1e-6, 6e-6), 6.4e6)
     assert start >= 1e-6 + 2 / 3 * 5e-6 - 1e-12
     assert periods == math.floor(5e-6 / 3 * 6.4e6)
@@ -73,30 +67,47 @@ def test_worst_error_of_nothing_fails():
         passband.worst_error_db([])
 
 
-def write_tone_run(path, gain_hi_db, gain_lo_db, f_hi=7.3e6, f_lo=1.85e6):
-    time = uneven_time(29e-6, 2e-9)
+def write_tone_run(path, f0_hi, gain_hi, f0_lo, gain_lo, tone_hi=None, tone_lo=None):
+    """The tone bench's file for a Q = 5 bandpass in each range, each tone at its f0 unless told otherwise."""
+    tone_hi, tone_lo = tone_hi or f0_hi, tone_lo or f0_lo
+    time = np.arange(0, 29e-6, 1e-9)
     gate_hi, gate_lo = gate(time, 7e-6, 13e-6), gate(time, 16e-6, 28e-6)
-    source = tone(time, f_hi, 10e-6, 7e-6, 13e-6) + tone(time, f_lo, 10e-6, 16e-6, 28e-6)
-    output = (filtered(time, f_hi, 10e-6, gain_hi_db, 7e-6, 13e-6, 0.2e-6)
-              + filtered(time, f_lo, 10e-6, gain_lo_db, 16e-6, 28e-6, 0.8e-6))
-    write_wrdata(path, "time", time, {
-        "i(vload)": output, "i(vmixer)": source, "v(gate_hi)": gate_hi, "v(gate_lo)": gate_lo,
-        "tone_hi_hz": np.full(len(time), f_hi), "tone_lo_hz": np.full(len(time), f_lo)})
+    source_hi, source_lo = tone(time, tone_hi, 10e-6, 7e-6, 13e-6), tone(time, tone_lo, 10e-6, 16e-6, 28e-6)
+    output = bandpass_response(time, source_hi, f0_hi, 5, gain_hi) + bandpass_response(time, source_lo, f0_lo, 5, gain_lo)
+    kept = thin_out(time)
+    write_wrdata(path, "time", time[kept], {
+        "i(vload)": output[kept], "i(vmixer)": (source_hi + source_lo)[kept],
+        "v(gate_hi)": gate_hi[kept], "v(gate_lo)": gate_lo[kept],
+        "tone_hi_hz": np.full(len(kept), tone_hi), "tone_lo_hz": np.full(len(kept), tone_lo)})
 
 
-@pytest.mark.parametrize("gain_hi, gain_lo", [(-0.6, 1.4), (1.4, -0.6), (-1.7, 0.2), (0.2, -1.7)])
+@pytest.mark.parametrize("gain_hi, gain_lo", [(0.93, 1.17), (1.17, 0.93), (0.8, 1.02), (1.02, 0.8)])
 def test_tone_post_script(tmp_path, gain_hi, gain_lo):
-    write_tone_run(tmp_path / "tone.dat", gain_hi, gain_lo)
+    # f0 20% below nominal in the high range and 15% above in the low range
+    write_tone_run(tmp_path / "tone.dat", 6.4e6, gain_hi, 2.3e6, gain_lo)
     done = run_module("measure.tone", folder=tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert found["gain_hi_db"] == pytest.approx(gain_hi, abs=0.02)
-    assert found["gain_lo_db"] == pytest.approx(gain_lo, abs=0.02)
-    assert found["pass_err_db"] == pytest.approx(max(abs(gain_hi), abs(gain_lo)), abs=0.02)
+    hi, lo = 20 * math.log10(gain_hi), 20 * math.log10(gain_lo)
+    assert found["gain_hi_db"] == pytest.approx(hi, abs=0.02)
+    assert found["gain_lo_db"] == pytest.approx(lo, abs=0.02)
+    assert found["pass_err_db"] == pytest.approx(max(abs(hi), abs(lo)), abs=0.02)
+
+
+def test_tone_post_script_off_centre(tmp_path):
+    # tones at the nominal 8 and 2 MHz against a filter 20% low, read as the bandpass gives them
+    write_tone_run(tmp_path / "tone.dat", 6.4e6, 1.0, 1.6e6, 1.0, tone_hi=8e6, tone_lo=2e6)
+    done = run_module("measure.tone", folder=tmp_path)
+    assert done.returncode == 0, done.stderr
+    expected = 20 * math.log10(abs(bandpass(8e6, 6.4e6, 5)))
+    assert expected < -6
+    found = figures(done.stdout)
+    assert found["gain_hi_db"] == pytest.approx(expected, abs=0.05)
+    assert found["gain_lo_db"] == pytest.approx(expected, abs=0.05)
 
 
 def test_tone_post_script_with_swapped_frequencies_fails(tmp_path):
-    write_tone_run(tmp_path / "tone.dat", -0.5, 0.5)
+    write_tone_run(tmp_path / "tone.dat", 8e6, 1.0, 2e6, 1.0)
     text = (tmp_path / "tone.dat").read_text().splitlines()
     header = text[0].replace("tone_hi_hz", "tone_xx_hz").replace("tone_lo_hz", "tone_hi_hz").replace("tone_xx_hz", "tone_lo_hz")
     (tmp_path / "tone.dat").write_text("\n".join([header] + text[1:]))
@@ -112,25 +123,25 @@ def test_tone_post_script_on_an_empty_file_fails(tmp_path):
     assert figures(done.stdout) == {}
 
 
+def write_startup_run(path, gain, alive=True):
+    time = np.arange(0, 12e-6, 0.5e-9)
+    source = tone(time, 8.4e6, 10e-6, 7e-6, 11e-6)
+    output = bandpass_response(time, source, 8.4e6, 5, gain) if alive else np.full(len(time), 3e-6)
+    kept = thin_out(time)
+    write_wrdata(path, "time", time[kept], {
+        "i(vload)": output[kept], "i(vmixer)": source[kept],
+        "v(gate)": gate(time, 7e-6, 11e-6)[kept], "tone_hz": np.full(len(kept), 8.4e6)})
+
+
 def test_startup_post_script(tmp_path):
-    time = uneven_time(12e-6, 2e-9)
-    write_wrdata(tmp_path / "startup.dat", "time", time, {
-        "i(vload)": filtered(time, 8.4e6, 10e-6, 0.9, 7e-6, 11e-6, 0.2e-6),
-        "i(vmixer)": tone(time, 8.4e6, 10e-6, 7e-6, 11e-6),
-        "v(gate)": gate(time, 7e-6, 11e-6),
-        "tone_hz": np.full(len(time), 8.4e6)})
+    write_startup_run(tmp_path / "startup.dat", 1.11)
     done = run_module("measure.startup", folder=tmp_path)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["gain_db"] == pytest.approx(0.9, abs=0.02)
+    assert figures(done.stdout)["gain_db"] == pytest.approx(20 * math.log10(1.11), abs=0.02)
 
 
 def test_startup_post_script_with_a_dead_filter_fails(tmp_path):
-    time = uneven_time(12e-6, 2e-9)
-    write_wrdata(tmp_path / "startup.dat", "time", time, {
-        "i(vload)": np.full(len(time), 3e-6),
-        "i(vmixer)": tone(time, 8.4e6, 10e-6, 7e-6, 11e-6),
-        "v(gate)": gate(time, 7e-6, 11e-6),
-        "tone_hz": np.full(len(time), 8.4e6)})
+    write_startup_run(tmp_path / "startup.dat", 1.0, alive=False)
     done = run_module("measure.startup", folder=tmp_path)
     assert done.returncode != 0
     assert figures(done.stdout) == {}
