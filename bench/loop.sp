@@ -7,7 +7,7 @@ DOGIF loop: phase margin of each conveyor's follower loop in the filter
 Vsupply vdd 0 {vdd}
 Vrange range_drive 0 0
 Iac ret iin DC 0 AC 1
-Xcore iin iout vref range_lo n1 n2 x_in x_fb x_out xs_in xs_fb xs_out
+Xcore iin iout vref range_lo n1 x_in x_fb x_out xs_in xs_fb xs_out
 + y_in y_fb y_out vmid vmid vdd 0 dogif_core
 
 * Tian probes, the voltage source from X to the sense pin and the current source into X
@@ -22,7 +22,7 @@ Iprobe_out 0 x_out DC 0 AC 0
 * and a conveyor's pair becomes 1 H and 1 F while its own loop is measured.
 Lbreak_in n1 y_in 1f
 Lbreak_fb x_out y_fb 1f
-Lbreak_out n2 y_out 1f
+Lbreak_out iin y_out 1f
 Cbreak_in y_in mid 1a
 Cbreak_fb y_fb mid 1a
 Cbreak_out y_out mid 1a

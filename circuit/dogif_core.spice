@@ -1,10 +1,11 @@
 * DOGIF core: three ICCII-, passives, bias, mid-rail buffer and range switches
 * Sense and Y pins of each conveyor come out so that the loop bench can break them.
-.subckt dogif_core iin iout vref range_lo n1 n2 x_in x_fb x_out xs_in xs_fb xs_out
+* The input node iin is n2 of the plan.
+.subckt dogif_core iin iout vref range_lo n1 x_in x_fb x_out xs_in xs_fb xs_out
 + y_in y_fb y_out vmid vmid_fb vdd vss
 
 * conveyors
-Xin  y_in  x_in  xs_in  n2   vmid ibn_in  ibp_in  vdd vss iccii
+Xin  y_in  x_in  xs_in  iin  vmid ibn_in  ibp_in  vdd vss iccii
 Xfb  y_fb  x_fb  xs_fb  n1   vmid ibn_fb  ibp_fb  vdd vss iccii
 Xout y_out x_out xs_out iout vmid ibn_out ibp_out vdd vss iccii
 
@@ -18,7 +19,7 @@ XR1 x_in vmid vss rppd w=1u l=9.42u b=0
 XR2 x_fb vmid vss rppd w=1u l=9.42u b=0
 
 * R3 and R4: five units in series, so Q and gain are a count
-XR3a n2  r3a vss rppd w=1u l=9.42u b=0
+XR3a iin r3a vss rppd w=1u l=9.42u b=0
 XR3b r3a r3b vss rppd w=1u l=9.42u b=0
 XR3c r3b r3c vss rppd w=1u l=9.42u b=0
 XR3d r3c r3d vss rppd w=1u l=9.42u b=0
@@ -34,15 +35,15 @@ XC1f n1 c1f  cap_cmim w=73.03u l=73.03u
 XC1a n1 c1u1 cap_cmim w=73.03u l=73.03u
 XC1b n1 c1u2 cap_cmim w=73.03u l=73.03u
 XC1c n1 c1u3 cap_cmim w=73.03u l=73.03u
-XC2f n2 c2f  cap_cmim w=73.03u l=73.03u
-XC2a n2 c2u1 cap_cmim w=73.03u l=73.03u
-XC2b n2 c2u2 cap_cmim w=73.03u l=73.03u
-XC2c n2 c2u3 cap_cmim w=73.03u l=73.03u
+XC2f iin c2f  cap_cmim w=73.03u l=73.03u
+XC2a iin c2u1 cap_cmim w=73.03u l=73.03u
+XC2b iin c2u2 cap_cmim w=73.03u l=73.03u
+XC2c iin c2u3 cap_cmim w=73.03u l=73.03u
 Xsw c1u1 c1u2 c1u3 c2u1 c2u2 c2u3 c1f c2f range_lo vdd vss swbank
 
 * wire load estimates, top-level routing between blocks
 Cw_n1   n1   vss 20f
-Cw_n2   n2   vss 20f
+Cw_n2   iin  vss 20f
 Cw_xin  x_in vss 10f
 Cw_xfb  x_fb vss 10f
 Cw_xout x_out vss 15f

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+requirements and by ideal-element and behavioural models in numpy. No transistor
+circuit was simulated in the review. A second reading of the plan later added
+three cases (S1 to S3). The table keeps each failing case, what was changed, and
+the test or run that now covers it. The status column says where that test
+stands in the current tree; ``pending`` means the row is in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Mixer output capacitance (0.5 pF) on the X node of ``xin`` acts as
+       damping. With ideal conveyors Q = 3.84 and the centre gain is -2.35 dB.
+     - serious
+     - The input goes to n2, where the mixer's C adds to C2 and its 200 kOhm
+       sits across R3.
+     - ``tests/test_known_answer.py``: ideal conveyors around the bench source
+       give Q 4.77 and -0.52 dB. Rows ``gain_hi``, ``q_hi`` at ff_cold and
+       ff_hot.
+   * - R2
+     - A lead capacitor on an X node also cuts the follower's phase margin
+       (0.1 pF costs 23 degrees for 0.7 degrees of lead).
+     - serious
+     - No capacitor on X. The lead is the on-resistance of each unit's ground
+       switch, equal for every unit, so it scales with frequency in both
+       ranges.
+     - ``ac`` and ``loop`` at every corner (rows ``q_hi``, ``pm_*``).
+   * - R3
+     - An input pair that compares Y or X with vmid sees 124 to 137 mV and
+       compresses. Models gave HD3 of -20 to -33 dBc and a sustained
+       oscillation after a burst.
+     - serious
+     - The pair never sees the signal swing (see the conveyor's input stage).
+     - Block bench ``iccii_hd3`` at ss_cold and ff_cold, rows ``hd3`` and
+       ``hd3_mismatch``, and the ring-down residue that ``hd3`` prints.
+   * - R4
+     - The bench returned the mixer and load through the 10 kOhm vref source,
+       so vref swung 11 to 30 mV and Q read 16% high.
+     - serious
+     - Mixer and load return to a stiff bench node at vdd/2. Only the IP's
+       ``vref`` pin sees 10 kOhm.
+     - One recorded ``ac`` run both ways at tt (datasheet).
+   * - R5
+     - Power-up in the high range lets the off plates charge to vmid, so the
+       first change to the low range kicks n1 and n2 by about 0.4 V.
+     - serious
+     - Power-up and reset hold the low range. Every transient ramps the supply
+       in the low range.
+     - ``startup`` and ``tone`` at every corner (rows ``startup``, ``main``).
+   * - R6
+     - An off switch conducts I_off/Ut at Vds = 0. At ff_hot a wide switch
+       gives 0.6 to 9 uS, and each uS costs 2.5% of Q.
+     - serious
+     - Three off units together below 1 uS and 150 fF per capacitor at
+       ff_hot.
+     - ``ac`` prints the plate voltage and off conductance. Block bench
+       ``swbank_off`` at ff_hot.
+   * - R7
+     - With the filter closed, the follower's return ratio crosses unity at
+       the filter's own resonance, so the margin reads -13 or 347 degrees.
+     - serious
+     - ``loop`` opens the filter at the conveyor's Y with a large L and C, and
+       reads the one crossing above 3 f0.
+     - ``tests/test_margin.py`` (two crossings fail), rows ``pm_in``,
+       ``pm_fb``, ``pm_out``.
+   * - R8
+     - A fixed 8 MHz tone reads -6.7 to -7.4 dB at corners where passives alone
+       move f0 by up to 23%.
+     - serious
+     - Every deck that needs f0 finds it with its own .ac first.
+     - ``tests/test_biquad.py`` (biquad 20% off nominal), rows ``startup``,
+       ``main``.
+   * - R9
+     - Common-source Z copies that share the driver's gate make an ICCII+.
+       The filter response is the same, so no filter row sees it.
+     - serious
+     - Each Z half crosses to the opposite device type.
+     - Block bench ``iccii_z`` (row ``iccii_z_gain``).
+   * - R10
+     - The filter loads vmid with about -150 to -300 Ohm near f0, so a resistive
+       buffer output moves Q by about 0.5% per ohm.
+     - serious
+     - ``midbuf`` output impedance at 8 MHz at most 30 Ohm, real part at most
+       5 Ohm.
+     - ``midloop`` prints the output impedance at 8 MHz. Rows ``pm_mid``,
+       ``q_hi``.
+   * - S1
+     - The f0, ratio and Q rows are judged on schematics. Wiring on the X
+       driver and Z copy gates can add 0.02 rad of lag and take Q from 5.9 to
+       6.7 with every row still green.
+     - serious
+     - A configuration of kind analog runs ``ac`` at every corner on
+       ``dogif_core`` with the three extracted cells under the same limits,
+       and ``model`` is compared with its f0.
+     - Not built yet: the layout does not exist (``extracted_core`` in
+       ``signoff/pending``).
+   * - S2
+     - The control logic can release the high range before bias and vmid have
+       settled, because its count only delays ``ready``.
+     - serious
+     - After reset the logic holds ``range_lo`` high for a start-up count
+       sized from the slowest bias and vmid settling, then starts the settling
+       count. Its bench requests the high range during reset.
+     - Not built yet (``logic`` in ``signoff/pending``).
+   * - S3
+     - ``ready`` stays high for the two synchroniser clocks after a new range
+       request, so the system can accept the old range.
+     - serious
+     - ``ready`` goes low as soon as the raw request differs from the applied
+       range, until the settling count ends.
+     - Not built yet (``logic`` in ``signoff/pending``). The logic bench must
+       check ``ready`` on the first clock after a request.
+
+Minor findings
+--------------
+
+The block currents summed above the old total, so the supply budget is now
+1.18 mA with the crossed Z copies. The Z output resistance costs Q R1/rz of Q
+per node, which sets its budget at 2 MOhm. The 10 kOhm vref source would add
+7.3 pA/rtHz unfiltered, so ``midbuf`` filters its input. Each 0.1 pF fixed on
+n1 or n2 costs 0.9% of the range ratio, so the budget is 0.3 pF per node
+beyond the mixer. The range switch's on-resistance rises about 1.6 times from
+ss_cold to ss_hot, and that spread is budgeted as lead at every corner.
