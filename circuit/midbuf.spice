@@ -26,9 +26,10 @@ XIb nd vfb  tail vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u p
 XCa n1st vcas da vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 
 * cascode gate at five sevenths of vdd, a quarter volt above the input at every supply
+* The 3 pF keeps the divider's own noise off the cascode gate from 2 MHz up.
 XRc1 vdd  vcas vss rppd w=0.5u l=192u b=0
 XRc2 vcas vss  vss rppd w=0.5u l=480u b=0
-XCcas vcas vss cap_cmim w=25.82u l=25.82u
+XCcas vcas vss cap_cmim w=44.72u l=44.72u
 
 * PMOS load, long and strongly inverted for low noise
 * The diode sits on the feedback side so that the second stage inverts back.
