@@ -1,9 +1,10 @@
 * DOGIF range switch bank: eight equal unit switches and their gate drivers
-.subckt swbank c1u1 c1u2 c1u3 c2u1 c2u2 c2u3 c1f c2f range_lo vdd vss fingers=15
+.subckt swbank c1u1 c1u2 c1u3 c2u1 c2u2 c2u3 c1f c2f range_lo vdd vss fingers=7
 
 * unit switch geometry
-* Ron is about 1480 Ohm over the finger count at tt, so fingers is the lead knob (15 gives 98 Ohm,
-* 0.039 rad with 8 pF at 8 MHz). Keep the count odd, because the junction terms use the kit's
+* Ron is about 1480 Ohm over the finger count at tt, so fingers is the lead knob. 7 gives 211 Ohm,
+* 0.085 rad with 8 pF at 8 MHz, which cancels the two conveyors' lag in the Q (ac at tt: q_hi 4.63,
+* q_lo 4.65; 9 fingers give 5.46 and 4.85). Keep the count odd, because the junction terms use the kit's
 * odd-finger formula. Minimum L needs the least width for the Ron and, in this kit, also leaks least.
 .param wf=0.5u
 .param wsw={fingers*wf}
