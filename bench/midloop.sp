@@ -1,24 +1,12 @@
 DOGIF mid-rail buffer loop, Tian probe between vmid and the buffer's sense pin
 .include $ROOT/circuit/dogif_core.spice
+.include $ROOT/bench/fixture.inc
 
-* supply and stiff bench mid-rail
 Vdd vdd 0 {vdd}
-Vhalf half 0 {vref}
+Vrange range_drive 0 0
 
-* mixer model and next stage, both returned to the stiff node
-Rmix iin half 200k
-Cmix iin half 0.2p
-Vload iout load 0
-Rload load half 2k
-Cload load half 1p
-
-* reference pin through the system's 10 kOhm, range_lo low for the high range
-Rref half vref 10k
-Vrange rdrive 0 0
-Rrange rdrive range_lo 500
-
-Xcore iin iout vref range_lo n1 n2 x_in x_fb x_out x_in x_fb x_out
-+ n1 x_out n2 vmid vmid_fb vdd 0 dogif_core
+Xcore iin iout vref range_lo n1 x_in x_fb x_out x_in x_fb x_out
++ n1 x_out iin vmid vmid_fb vdd 0 dogif_core
 
 * Tian probe, voltage injection first
 Vprobe vmid_fb vmid dc 0 ac 1
