@@ -31,9 +31,13 @@ def tian_return_ratio(left, right, probe_current):
 def phase_margin(frequency, ratio, above):
     """Phase margin in degrees at the one unity crossing above a frequency, and that crossing.
 
-    The loop must be negative feedback at the start of the sweep. A second
-    crossing above the limit (a resonance, or gain peaking past unity) or none
-    at all is an error, not a margin.
+    The loop must lag, as negative feedback does past its first pole, at the
+    first point at or above the limit. The sign is judged there and not at the
+    start of the sweep, because with the filter loop opened at one Y the other
+    conveyors still reach the probe through vmid and the open integrators, and
+    they set the loop gain well below f0. A second crossing above the limit (a
+    resonance, or gain peaking past unity) or none at all is an error, not a
+    margin.
     """
     frequency = np.asarray(frequency, dtype=float)
     ratio = np.asarray(ratio, dtype=complex)
@@ -43,14 +47,16 @@ def phase_margin(frequency, ratio, above):
         raise MeasureError("the frequencies must be positive and rising")
     if not np.isfinite(ratio).all() or not (np.abs(ratio) > 0).all():
         raise MeasureError("the loop gain has a zero or non-finite point")
-    if not ratio[0].real > 0 or abs(np.angle(ratio[0], deg=True)) >= 90:
-        raise MeasureError(f"the loop is not negative feedback at {frequency[0]:.4g} Hz (loop gain {ratio[0]:.3g})")
-
-    decibels = 20 * np.log10(np.abs(ratio))
-    phase = np.degrees(np.unwrap(np.angle(ratio)))
     inside = np.flatnonzero(frequency >= above)
     if len(inside) < 2:
         raise MeasureError(f"the sweep ends below {above:.4g} Hz")
+    first = inside[0]
+    if not ratio[first].imag < 0:
+        raise MeasureError(f"the loop is not negative feedback at {frequency[first]:.4g} Hz (loop gain {ratio[first]:.3g})")
+
+    decibels = 20 * np.log10(np.abs(ratio))
+    phase = np.full(len(ratio), np.nan)
+    phase[first:] = np.degrees(np.unwrap(np.angle(ratio[first:])))
     crossings = [index for index in inside[:-1] if (decibels[index] >= 0) != (decibels[index + 1] >= 0)]
     if len(crossings) != 1:
         raise MeasureError(f"the loop gain crosses unity {len(crossings)} times above {above:.4g} Hz, not once")

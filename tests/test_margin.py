@@ -88,6 +88,19 @@ def test_crossing_below_the_floor_only_fails():
         margin.phase_margin(SWEEP, two_pole(SWEEP, 10, 1e6, 1e9), 24e6)
 
 
+def test_low_frequency_path_below_the_floor_is_ignored():
+    # a second path through two open integrators, which turns the sign over at 1 MHz
+    s = 1j * SWEEP
+    dc_gain, first, second = 1e3, 1e6, 3e9
+    other = 2 * (3e6 / s) ** 2
+    ratio = two_pole(SWEEP, dc_gain, first, second) * (1 + other)
+    assert ratio[0].real < 0
+    degrees, found = margin.phase_margin(SWEEP, ratio, 24e6)
+    expected, crossing = two_pole_margin(dc_gain, first, second)
+    assert abs(degrees - expected) < 1.0
+    assert abs(found / crossing - 1) < 0.02
+
+
 def test_positive_feedback_fails():
     with pytest.raises(MeasureError, match="negative feedback"):
         margin.phase_margin(SWEEP, -two_pole(SWEEP, 1e3, 1e6, 3e9), 24e6)
