@@ -16,7 +16,7 @@ build/.setup: requirements.txt
 	touch $@
 
 sizing: setup
-	$(PYTHON) sizing/sweep.py
+	$(PYTHON) sizing/gmid.py
 
 typical: setup
 	@for bench in $(TYPICAL); do \

@@ -84,6 +84,7 @@ def main():
         work.mkdir(exist_ok=True)
         (work / ".spiceinit").write_text(init.read_text())
         (work / "sweep.sp").write_text(deck(process, temp))
+        (work / "sweep.dat").unlink(missing_ok=True)
         run = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=work, env=env,
                              capture_output=True, text=True)
         if run.returncode != 0 or not (work / "sweep.dat").exists():
