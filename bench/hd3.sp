@@ -4,7 +4,9 @@ DOGIF hd3: third harmonic at 10 uA peak at f0, high range, and the ring-down aft
 .include $ROOT/bench/fixture.inc
 
 .param vdd=1.2 vref=0.6
-.param t_ramp=1u t_high=5u t_on=7u t_off=13u amplitude=10u
+* vmid is within 0.5% of its final value 25 us after the ramp at ss_cold (the buffer input filter),
+* so the range changes at 30 us.
+.param t_ramp=1u t_high=30u t_on=32u t_off=38u amplitude=10u
 
 * ramp in the low range, then switch to the high range
 Vsupply vdd 0 DC {vdd} PWL(0 0 {t_ramp} {vdd})
@@ -32,7 +34,7 @@ meas ac tone_hz when slope=0 fall=1
 set tone_level = "$&tone_hz"
 alter @vtone[sin] = [ 0 1 $tone_level ]
 
-tran 1n 17u
+tran 1n 42u
 let tone_hz = 0*time + $tone_level
 wrdata hd3.dat i(vload) v(gate) tone_hz
 .endc

@@ -4,7 +4,8 @@ DOGIF power: idle supply power after a ramp from zero
 .include $ROOT/bench/fixture.inc
 
 .param vdd=1.2 vref=0.6
-.param t_ramp=1u t_high=5u
+* vmid is within 0.5% of its final value 25 us after the ramp at ss_cold (the buffer input filter).
+.param t_ramp=1u t_high=30u
 
 * ramp in the low range, then switch to the high range
 Vsupply vdd 0 DC {vdd} PWL(0 0 {t_ramp} {vdd})
@@ -13,9 +14,9 @@ Xdogif iin iout vref range_lo vdd 0 dogif
 
 .control
 save i(vsupply) v(vdd)
-tran 5n 12u
+tran 5n 37u
 let supply_power = -v(vdd)*i(vsupply)
-meas tran idle_power_w avg supply_power from=9u to=12u
+meas tran idle_power_w avg supply_power from=34u to=37u
 let p_mw = 1e3*idle_power_w
 echo "p_mw = $&p_mw"
 .endc

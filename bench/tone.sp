@@ -4,7 +4,9 @@ DOGIF tone: pass gain at f0 in both ranges, with range_lo switched during the ru
 .include $ROOT/bench/fixture.inc
 
 .param vdd=1.2 vref=0.6
-.param t_ramp=1u t_high=5u t_on_hi=7u t_off_hi=13u t_low=14u t_on_lo=16u t_off_lo=28u amplitude=10u
+* vmid is within 0.5% of its final value 25 us after the ramp at ss_cold (the buffer input filter),
+* so the range changes at 30 us.
+.param t_ramp=1u t_high=30u t_on_hi=32u t_off_hi=38u t_low=39u t_on_lo=41u t_off_lo=53u amplitude=10u
 
 * ramp in the low range, high range for the first tone, low range for the second
 Vsupply vdd 0 DC {vdd} PWL(0 0 {t_ramp} {vdd})
@@ -46,7 +48,7 @@ meas ac tone_lo_hz when slope=0 fall=1
 set tone_lo_level = "$&tone_lo_hz"
 alter @vtone_lo[sin] = [ 0 1 $tone_lo_level ]
 
-tran 2n 29u
+tran 2n 54u
 let tone_hi_hz = 0*time + $tone_hi_level
 let tone_lo_hz = 0*time + $tone_lo_level
 wrdata tone.dat i(vload) i(vmixer) v(gate_hi) v(gate_lo) tone_hi_hz tone_lo_hz

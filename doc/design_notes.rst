@@ -1,0 +1,110 @@
+Design notes
+============
+
+These are the design failures met while the filter was brought up on
+transistors, each with its cause and the fix. Figures are from the schematic,
+from ``signoff sim signoff/dogif.toml BENCH --corner CORNER --samples 0`` unless
+a note says otherwise.
+
+Filter
+------
+
+Q and gain set by the switch on-resistance
+   With lag-free stand-in conveyors and 15-finger switches (98 Ohm) the high
+   range gave Q 3.46 and -3.3 dB, and with the transistor conveyors the same
+   switches gave Q 7.27 and +4.5 dB (``ac`` at tt). The cause is that the
+   switch's lead, 2 w Ron Cu over the two integrators, has to cancel the
+   conveyors' own lag, and both scale with frequency, so only their difference
+   moves Q. We set the finger count against the transistor conveyors. Seven
+   fingers (211 Ohm) give Q 4.63 and 4.65 in the two ranges at tt.
+
+Benches read the filter before vmid had settled
+   ``startup`` at ss_cold read +4.3 dB and ``tone`` +3.6 dB, against +2.3 dB
+   from ``ac``. The buffer's input filter (400 kOhm and 10 pF behind the 10 kOhm
+   source) makes vmid rise with a time constant of about 4.6 us, and at 7 us,
+   where the tone started, vmid was 0.39 V of its final 0.54 V. vmid is within
+   0.5% 25 us after the ramp at ss_cold, so every transient now changes the
+   range at 30 us and starts its tone 2 us later. The start-up time goes into
+   the datasheet, and the control logic must hold the low range at least that
+   long after reset.
+
+Loop sign judged where the filter loop still acts
+   The ``loop`` post-script refused the feedback and output conveyors with
+   "not negative feedback at 1 MHz". With the filter loop opened at one Y, the
+   conveyor under test still reaches its own probe through the other two
+   conveyors, the open integrators on n1 and n2, and vmid. Below f0 that path
+   dominates the return ratio (-4.7 at 1 kHz for the feedback conveyor). The
+   sign is now judged at the first point above 3 f0, where the follower loop
+   alone sets it, and a test with such a path below the floor was added.
+
+Operating point of the mid-rail loop bench at ss_cold
+   ``midloop`` stopped at ss_cold with "timestep too small" in the operating
+   point. With ``.option method=gear reltol=1e-4`` the fallback transient
+   operating point converges, and a run with a ``.nodeset`` of vmid instead
+   gave the same margin (70.5 degrees), so the bench uses the gear option.
+
+Output conveyor's Z current includes its capacitive X current
+   The output conveyor drives 12.45 kOhm, five times R1, so the current into
+   the divider capacitor and the driver's own capacitance on X is a larger
+   share of its X current than in the other two. A bench with that load read
+   Z over the R4 current as 1.11 at 0.31 rad at 8 MHz (1.04 at 1 MHz), which is
+   about +1 dB of centre gain in both ranges. Still open.
+
+Conveyor
+--------
+
+Cascode gate drift at 85 C
+   A triode device in place of the cascode-bias diode let the main devices'
+   drain voltage drift to 0.32 V at 85 C. A diode at the cascodes' own current
+   density over 43 kOhm holds every main device near 0.2 V.
+
+Pair cascode headroom
+   A cascode gate at a fixed level left the pair too little drain voltage at
+   ss_cold. The gate now rides one replica Vgs and 30 kOhm above the tail, so
+   the pair keeps about 0.14 V at every corner while vmid moves with vdd.
+
+No degeneration under the pair
+   A linearised pair would need about 100 uA each for the same noise, and no
+   degeneration fits under the pair at 1.08 V and -40 C, so the pair compares
+   the midpoint of Y and X with vmid through a resistor and capacitor divider
+   and never sees the signal swing.
+
+Mid-rail buffer
+---------------
+
+Output impedance at 8 MHz
+   The first buffer had 112 Ohm at 8 MHz from a class-A output stage and a
+   large Miller capacitor. A push-pull output stage, whose sink gate takes the
+   first stage's swing through a capacitor, and a smaller Miller capacitor
+   brought it to about 20 Ohm.
+
+Resistive part of the output impedance
+   The real part was 12 Ohm, from the pair's own output resistance in the
+   closed loop. A cascode on the pair's output side and a larger gate resistor
+   Rg on the output sink brought it to about 2 Ohm at tt.
+
+Noise at vmid
+   The first version had 10.3 nV/rtHz at vmid from 2 to 8 MHz. A long, strongly
+   inverted PMOS load and a 400 kOhm, 10 pF input filter (large R, modest C is
+   the quieter choice above the corner) brought it to 7.65 nV/rtHz at tt. It
+   reads 9.5 nV/rtHz at ss_hot, above the project's own 8 nV/rtHz budget,
+   which is set at typical.
+
+Cascode headroom at ss_hot
+   A cascode on the diode side of the first stage starved the load's diode at
+   ss_hot. It was removed. The unequal drain voltages cost about 5 mV of
+   systematic offset.
+
+Load in triode at ff_hot, and the cascode gate
+   A load device entered triode at ff_hot, and the first cascode gate level did
+   not hold at every supply. The cascode gate now comes from a divider at five
+   sevenths of vdd, a quarter volt above the input at every supply.
+
+Wide PMOS fingers
+   PMOS single fingers much wider than 16 um gave a threshold up to 0.3 V
+   higher in the kit's model, so every PMOS finger is at most 4 um.
+
+Margin with the conveyors on vmid
+   The conveyors' vmid gates on the output cut the margin to 54 degrees. A
+   nulling resistor several times the output stage's 1/gm adds lead near the
+   crossing and gives 66 to 70 degrees over the corners.
