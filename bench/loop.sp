@@ -27,6 +27,11 @@ Cbreak_in y_in mid 1a
 Cbreak_fb y_fb mid 1a
 Cbreak_out y_out mid 1a
 
+* Gear integration and a tighter reltol let the operating point converge at ss_cold,
+* where gmin and source stepping both fail and the fallback transient stops on a
+* timestep too small.
+.option method=gear reltol=1e-4
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,11 +1,12 @@
 * DOGIF range switch bank: eight equal unit switches and their gate drivers
-.subckt swbank c1u1 c1u2 c1u3 c2u1 c2u2 c2u3 c1f c2f range_lo vdd vss fingers=7
+.subckt swbank c1u1 c1u2 c1u3 c2u1 c2u2 c2u3 c1f c2f range_lo vdd vss fingers=11
 
 * unit switch geometry
-* Ron is about 1480 Ohm over the finger count at tt, so fingers is the lead knob. 7 gives 211 Ohm,
-* 0.085 rad with 8 pF at 8 MHz, which cancels the two conveyors' lag in the Q (ac at tt: q_hi 4.63,
-* q_lo 4.65; 9 fingers give 5.46 and 4.85). Keep the count odd, because the junction terms use the kit's
-* odd-finger formula. Minimum L needs the least width for the Ron and, in this kit, also leaks least.
+* Ron is about 1480 Ohm over the finger count at tt, so fingers is the lead knob. 11 gives 134 Ohm,
+* 0.054 rad with 8 pF at 8 MHz, which cancels the two conveyors' lag in the Q (ac at tt: q_hi 4.55,
+* q_lo 4.59; 9 fingers give 4.14 and 4.47, 13 give 4.87 and 4.67). Keep the count odd, because the
+* junction terms use the kit's odd-finger formula. Minimum L needs the least width for the Ron and,
+* in this kit, also leaks least.
 .param wf=0.5u
 .param wsw={fingers*wf}
 .param asw={wf*(0.34u+(fingers-1)/2*0.38u)}
