@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/dogif.toml
-TYPICAL := ac hd3 noise power loop midloop tone
+TYPICAL := ac hd3 noise power loop midloop startup tone
 
 .PHONY: all setup sizing typical test signoff clean
 

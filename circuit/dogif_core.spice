@@ -18,17 +18,25 @@ Xmid  vref vmid vmid_fb ibn_mid vdd vss midbuf
 XR1 x_in vmid vss rppd w=1u l=9.42u b=0
 XR2 x_fb vmid vss rppd w=1u l=9.42u b=0
 
-* R3 and R4: five units in series, so Q and gain are a count
+* R3: five units in series, so Q is a count
 XR3a iin r3a vss rppd w=1u l=9.42u b=0
 XR3b r3a r3b vss rppd w=1u l=9.42u b=0
 XR3c r3b r3c vss rppd w=1u l=9.42u b=0
 XR3d r3c r3d vss rppd w=1u l=9.42u b=0
 XR3e r3d vmid vss rppd w=1u l=9.42u b=0
+
+* R4: five and a half units, the half as two units in parallel
+* The output conveyor's Z also carries the current of the capacitance on its X
+* (divider, Cc and the feedback conveyor's Y), about 14 ns with R4, which adds
+* +2.3 dB at 8 MHz and +0.6 dB at 2 MHz. The extra half unit takes 0.83 dB off
+* both ranges and centres them.
 XR4a x_out r4a vss rppd w=1u l=9.42u b=0
 XR4b r4a   r4b vss rppd w=1u l=9.42u b=0
 XR4c r4b   r4c vss rppd w=1u l=9.42u b=0
 XR4d r4c   r4d vss rppd w=1u l=9.42u b=0
-XR4e r4d  vmid vss rppd w=1u l=9.42u b=0
+XR4e r4d   r4e vss rppd w=1u l=9.42u b=0
+XR4f r4e  vmid vss rppd w=1u l=9.42u b=0
+XR4g r4e  vmid vss rppd w=1u l=9.42u b=0
 
 * C1 and C2: four 8 pF units each, bottom plate to its own switch
 XC1f n1 c1f  cap_cmim w=73.03u l=73.03u
