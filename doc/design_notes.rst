@@ -16,7 +16,8 @@ Q and gain set by the switch on-resistance
    switch's lead, 2 w Ron Cu over the two integrators, has to cancel the
    conveyors' own lag, and both scale with frequency, so only their difference
    moves Q. We set the finger count against the transistor conveyors. Seven
-   fingers (211 Ohm) give Q 4.63 and 4.65 in the two ranges at tt.
+   fingers (211 Ohm) gave Q 4.63 and 4.65 in the two ranges at tt. The
+   conveyor's later noise redesign has less lag, and takes 11 fingers.
 
 Benches read the filter before vmid had settled
    ``startup`` at ss_cold read +4.3 dB and ``tone`` +3.6 dB, against +2.3 dB
@@ -45,13 +46,72 @@ Operating point of the mid-rail loop bench at ss_cold
 
 Output conveyor's Z current includes its capacitive X current
    The output conveyor drives 12.45 kOhm, five times R1, so the current into
-   the divider capacitor and the driver's own capacitance on X is a larger
-   share of its X current than in the other two. A bench with that load read
-   Z over the R4 current as 1.11 at 0.31 rad at 8 MHz (1.04 at 1 MHz), which is
-   about +1 dB of centre gain in both ranges. Still open.
+   the capacitance on its X (its divider capacitor, its Miller capacitor and
+   the feedback conveyor's Y) is a larger share of its X current than in the
+   other two, and Z copies it. In the filter, Z over the R4 current read 1.05
+   at 1 MHz and 1.34 at 0.62 rad at 8 MHz, a time constant of about 14 ns, so
+   the high range read +1.38 dB and the low range -0.23 dB at tt. A low-pass in
+   front of the output conveyor's Y would cancel it, but its resistor and the Y
+   capacitance damp n2 in the high range alone. R4 is instead five and a half
+   units (the half as two units in parallel), which gives +0.83 and -1.00 dB at
+   tt and a pass error of 1.05 dB in ``tone``. The spread over corners remains
+   (``gain_hi`` +3.16 dB at ss_cold).
+
+High-range Q and gain at ss_cold
+   At ss_cold the high range reads Q 6.03 and +3.16 dB while the low range
+   reads 4.98 and -0.31 dB. The bias generator gives 2.9 uA at ss_cold and
+   6.9 uA at ff_hot against 5 uA at tt, and the conveyor block benches use an
+   ideal 5 uA, so they did not show that the conveyors' lag is largest at
+   ss_cold. Still open, and listed in ``signoff/pending``.
 
 Conveyor
 --------
+
+Noise
+   The first conveyor gave 33.6 pA/rtHz input-referred for the filter at tt,
+   against the specification's 15. A .noise breakdown put each conveyor at
+   about 19 pA/rtHz, with the PMOS load (L 0.25, whose flicker noise at 8 MHz
+   was as large as its thermal noise), the pair, the divider resistors and the
+   Z path (half-scale copies and a doubling mirror) in about equal shares.
+   Three recorded attempts (pair current 60 to 100 uA, load at L 0.5,
+   full-scale Z copies with 1:1 mirrors, driver quiescent current 40 to 30 uA,
+   divider capacitors 0.25 to 0.325 pF, bias line filters) gave 23.0, 22.9 and
+   23.0 pA/rtHz. The design kept reads 23.7. The divider resistors alone give
+   6.1 pA/rtHz a conveyor, because a long rppd line at 8 MHz has about 2.1 uS of
+   noise conductance a side whatever its length (its own capacitance to
+   substrate makes it a distributed line). Only a larger divider capacitor
+   lowers it, and that capacitor lowers the range ratio on n1 and n2 and raises
+   the output conveyor's gain. Still open, and listed in ``signoff/pending``.
+
+Q collapse with full-scale copies
+   Full-scale Z copies and the larger capacitor currents took the conveyors'
+   lag away and Q fell to 2.7. 30 fF on each Z mirror diode and 11 switch
+   fingers (134 Ohm) put Q back at 4.5.
+
+Bias noise
+   The tail repeats the bias diode 21 times, and the bias mirror's noise
+   reached Z at about 2 pA/rtHz through it. 2 pF on ``ibn`` puts the diode's
+   pole near 5 MHz. The pair's cascode gate carried the same noise through its
+   30 kOhm, and 1 pF from that gate to the tail removes it.
+
+HD3 at low driver current
+   With 20 uA of driver quiescent current the filter's HD3 was -47 dBc.
+   30 uA gives -61.5 dBc at tt.
+
+Current bleed past the load
+   A fixed-resistor bleed past the PMOS load starved the load at ss_cold,
+   because its current does not follow the bias. A bleed that tracked the bias
+   broke the operating point of ``midloop``. The design has no bleed.
+
+Output conveyor margin at ff_cold
+   The output conveyor's margin fell to 53.5 degrees at ff_cold. A Miller
+   capacitor of 0.44 pF with 4.2 kOhm brought it back to 58 degrees, and a
+   longer zero resistor made it worse.
+
+Operating point of the loop bench at ss_cold
+   After a 1% width change ``loop`` failed its operating point at ss_cold,
+   with gmin and source stepping failing and the fallback transient stopping
+   on a small timestep. The bench uses ``.option method=gear reltol=1e-4``.
 
 Cascode gate drift at 85 C
    A triode device in place of the cascode-bias diode let the main devices'

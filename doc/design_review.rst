@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading it against the
 requirements and by ideal-element and behavioural models in numpy. No transistor
 circuit was simulated in the review. A second reading of the plan later added
 three cases (S1 to S3). The table keeps each failing case, what was changed, and
-the test or run that now covers it. The status column says where that test
-stands in the current tree; ``pending`` means the row is in ``signoff/pending``.
+the test or run that now covers it, and whether it is met on the schematic or
+listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +24,8 @@ stands in the current tree; ``pending`` means the row is in ``signoff/pending``.
      - The input goes to n2, where the mixer's C adds to C2 and its 200 kOhm
        sits across R3.
      - ``tests/test_known_answer.py``: ideal conveyors around the bench source
-       give Q 4.77 and -0.52 dB. Rows ``gain_hi``, ``q_hi`` at ff_cold and
-       ff_hot.
+       give Q 4.75 and -0.52 dB (passes). Rows ``gain_hi`` and ``q_hi`` at
+       every corner (``gain_hi`` pending at ss_cold).
    * - R2
      - A lead capacitor on an X node also cuts the follower's phase margin
        (0.1 pF costs 23 degrees for 0.7 degrees of lead).
@@ -33,37 +33,44 @@ stands in the current tree; ``pending`` means the row is in ``signoff/pending``.
      - No capacitor on X. The lead is the on-resistance of each unit's ground
        switch, equal for every unit, so it scales with frequency in both
        ranges.
-     - ``ac`` and ``loop`` at every corner (rows ``q_hi``, ``pm_*``).
+     - ``ac`` and ``loop`` at every corner (rows ``q_hi`` and ``pm_*`` met on
+       the schematic).
    * - R3
      - An input pair that compares Y or X with vmid sees 124 to 137 mV and
        compresses. Models gave HD3 of -20 to -33 dBc and a sustained
        oscillation after a burst.
      - serious
      - The pair never sees the signal swing (see the conveyor's input stage).
-     - Block bench ``iccii_hd3`` at ss_cold and ff_cold, rows ``hd3`` and
-       ``hd3_mismatch``, and the ring-down residue that ``hd3`` prints.
+     - Block bench ``iccii_hd3`` at every corner (own row ``iccii_hd3``),
+       rows ``hd3`` and ``hd3_mismatch``, and the ring-down residue that
+       ``hd3`` prints (own row ``ringdown``). All met on the schematic.
    * - R4
      - The bench returned the mixer and load through the 10 kOhm vref source,
        so vref swung 11 to 30 mV and Q read 16% high.
      - serious
      - Mixer and load return to a stiff bench node at vdd/2. Only the IP's
        ``vref`` pin sees 10 kOhm.
-     - One recorded ``ac`` run both ways at tt (datasheet).
+     - One recorded ``ac`` run both ways at tt, in the README. The plan's
+       expectation that the two agree within 1% was wrong: with the
+       transistor filter f0 moved 1.5% and Q 4.4% in both ranges when the
+       mixer and load returned through the vref source.
    * - R5
      - Power-up in the high range lets the off plates charge to vmid, so the
        first change to the low range kicks n1 and n2 by about 0.4 V.
      - serious
      - Power-up and reset hold the low range. Every transient ramps the supply
        in the low range.
-     - ``startup`` and ``tone`` at every corner (rows ``startup``, ``main``).
+     - ``startup`` and ``tone`` at every corner (rows ``startup`` and
+       ``main``, pending at ss_cold).
    * - R6
      - An off switch conducts I_off/Ut at Vds = 0. At ff_hot a wide switch
        gives 0.6 to 9 uS, and each uS costs 2.5% of Q.
      - serious
      - Three off units together below 1 uS and 150 fF per capacitor at
        ff_hot.
-     - ``ac`` prints the plate voltage and off conductance. Block bench
-       ``swbank_off`` at ff_hot.
+     - ``ac`` prints the plate voltage and off conductance (own rows
+       ``off_g_c1`` and ``off_g_c2``). Block bench ``swbank_switch`` (own
+       rows ``sw_goff`` at ff_hot and ``sw_coff``). All met.
    * - R7
      - With the filter closed, the follower's return ratio crosses unity at
        the filter's own resonance, so the margin reads -13 or 347 degrees.
@@ -71,28 +78,32 @@ stands in the current tree; ``pending`` means the row is in ``signoff/pending``.
      - ``loop`` opens the filter at the conveyor's Y with a large L and C, and
        reads the one crossing above 3 f0.
      - ``tests/test_margin.py`` (two crossings fail), rows ``pm_in``,
-       ``pm_fb``, ``pm_out``.
+       ``pm_fb`` and ``pm_out``, met. The sign of the loop is judged at the
+       floor, because below f0 the other conveyors reach the probe through
+       vmid and the open integrators.
    * - R8
      - A fixed 8 MHz tone reads -6.7 to -7.4 dB at corners where passives alone
        move f0 by up to 23%.
      - serious
      - Every deck that needs f0 finds it with its own .ac first.
-     - ``tests/test_biquad.py`` (biquad 20% off nominal), rows ``startup``,
-       ``main``.
+     - ``tests/test_passband.py`` (a tone 20% off the nominal centre), rows
+       ``startup`` and ``main``.
    * - R9
      - Common-source Z copies that share the driver's gate make an ICCII+.
        The filter response is the same, so no filter row sees it.
      - serious
      - Each Z half crosses to the opposite device type.
-     - Block bench ``iccii_z`` (row ``iccii_z_gain``).
+     - Block bench ``iccii_z`` (own row ``iccii_z_gain``, met).
    * - R10
      - The filter loads vmid with about -150 to -300 Ohm near f0, so a resistive
        buffer output moves Q by about 0.5% per ohm.
      - serious
      - ``midbuf`` output impedance at 8 MHz at most 30 Ohm, real part at most
        5 Ohm.
-     - ``midloop`` prints the output impedance at 8 MHz. Rows ``pm_mid``,
-       ``q_hi``.
+     - ``midloop`` prints the output impedance at 8 MHz (own row
+       ``mid_zout_loaded``). Rows ``pm_mid`` and ``q_hi``, met. The filter's
+       load on vmid was read as +350 to +440 Ohm with stand-in conveyors, not
+       the plan's negative value, so the limit stands as a budget.
    * - S1
      - The f0, ratio and Q rows are judged on schematics. Wiring on the X
        driver and Z copy gates can add 0.02 rad of lag and take Q from 5.9 to

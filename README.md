@@ -1,0 +1,89 @@
+# DOGIF
+
+DOGIF is a current-mode IF bandpass filter for a low-IF receiver on IHP SG13G2. The mixer's output current enters `iin`, and the filtered current leaves `iout` into the next stage. The centre is 8 MHz, or 2 MHz with `range_lo` high, with Q = 5 and unity centre gain in both ranges, from 1.08 to 1.32 V and -40 to 85 C on sg13_lv devices.
+
+The filter is the grounded-R, grounded-C bandpass of three inverting second-generation current conveyors (ICCII-) from "New Current-Mode Bandpass Filters Using Three Single-Output ICCIIs" (A. M. Soliman, Section 3). Each conveyor holds its X node at the inverse of its Y node about mid-rail, and the current that enters X leaves Z. With a resistor from X to mid-rail it is a transconductor of 1/R from Y to Z.
+
+```
+                 iin
+                  |
+                  v
+   Y [xin] Z ---> n2 (C2, R3) ---> Y [xout] Z ---> iout
+   ^   X                                 X
+   |   R1                                +--- R4
+   |                                     |
+   n1 (C1) <--- Z [xfb] Y <--------------+
+                    X
+                    R2
+
+   R1 = R2 = 2.49 kOhm, R3 = R4 = 12.45 kOhm, all returned to vmid.
+   C1 and C2 are four 8 pF units each, every unit to vss through its own NMOS.
+   range_lo high switches in three units of each, for 32 pF and 2 MHz.
+```
+
+Iout/Iin = (s/C2R4) / (s^2 + s/C2R3 + 1/C1C2R1R2), the paper's equation 5. The input goes to n2, where the mixer's capacitance only adds to C2. The on-resistance of each capacitor's ground switch gives a lead that cancels the conveyors' lag in both ranges, because both scale with frequency. A beta multiplier and a mirror bank bias the conveyors, and a two-stage Miller buffer makes `vmid` from the system's `vref`.
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| `iin` | input | signal current from the mixer |
+| `iout` | output | filtered current into the next stage, returned to mid-rail |
+| `vref` | input | mid-rail reference from the system, vdd/2 through up to 10 kOhm |
+| `range_lo` | input | high selects the 2 MHz range; must be high during power-up |
+| `vdd`, `vss` | supply | 1.08 to 1.32 V |
+
+## Results at typical
+
+Schematic with estimated wire loads and junction areas, tt, 1.2 V, 27 C. Each row names the bench that made it, run as `signoff sim signoff/dogif.toml BENCH --corner tt --samples 0`. Nothing here is from an extracted layout or from a model.
+
+| Figure | Value | Limit | Bench |
+|---|---|---|---|
+| High-range centre frequency | 7.38 MHz | 5.6 to 10.4 MHz | `ac` |
+| High-range Q | 4.52 | 3.75 to 6.25 | `ac` |
+| High-range centre gain | +0.83 dB | -2 to +2 dB | `ac` |
+| Low-range centre frequency | 1.95 MHz | | `ac` |
+| Low-range Q | 4.58 | | `ac` |
+| Low-range centre gain | -1.00 dB | -2 to +2 dB | `ac` |
+| Range ratio | 3.78 | 3.68 to 4.32 | `ac` |
+| Worst pass error at f0, both ranges, range switched in the run | 1.05 dB | at most 2 dB | `tone` |
+| High-range gain at f0 after a supply ramp | +1.05 dB | -2 to +2 dB | `startup` |
+| HD3 at 10 uA peak at f0, high range | -61.5 dBc | at most -40 dBc | `hd3` |
+| Input-referred noise at f0, high range | 23.7 pA/rtHz | at most 15 pA/rtHz, missed | `noise` |
+| Supply power | 1.23 mW | at most 1.8 mW | `power` |
+| Conveyor phase margins (input, feedback, output) | 86.2, 84.0, 65.9 deg | at least 55 deg | `loop` |
+| Mid-rail buffer phase margin | 70.7 deg | at least 55 deg | `midloop` |
+| vmid impedance at 8 MHz with the filter on it | 15.3 Ohm | at most 30 Ohm (own) | `midloop` |
+
+With the mixer and the next stage returned through the 10 kOhm vref source instead of the stiff bench node (`--at return_through_vref=1`), `ac` gives 7.49 and 1.98 MHz, Q 4.33 and 4.38, and +0.21 and -1.13 dB. The stiff return is the bench's default, because the system's mid-rail is not the IP's to load.
+
+Three rows are missed at ss_cold (high-range gain +3.16 dB, and `startup` and `tone` from it), and the noise is missed at typical. `signoff/pending` has each with its figure, and `doc/design_notes.rst` has the causes.
+
+The figures at every corner and under mismatch are in the sign-off report (`build/signoff/dogif/report.json` after `make signoff`). What is not met yet is listed in `signoff/pending`.
+
+## Start-up
+
+`vmid` follows `vref` through the buffer's input filter, and is within 0.5% of its final value 25 us after the supply ramp at ss_cold. The filter must stay in the low range during that time (the range bank's off plates must not charge to mid-rail), and the benches change the range at 30 us.
+
+## Use
+
+The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Python 3.11 and `signoff`, the sign-off command that judges the project against the specification's limits. Two commands do all the set-up and use:
+
+```
+make typical    # installs the Python packages, then runs the filter's main benches at typical
+make test       # installs the Python packages, then runs the measurement tests
+```
+
+`make signoff` runs `signoff run signoff/dogif.toml`, every bench at every corner with the mismatch samples, and `.ci/run` does all of it as CI does. The last line of a sign-off run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `circuit/` | one SPICE subcircuit a block: `iccii`, `biasgen`, `biasmir`, `midbuf`, `swbank`, and the upper levels `dogif_core` and `dogif` |
+| `bench/` | ngspice decks, one a bench, and the shared fixture |
+| `measure/` | the benches' post-scripts |
+| `sizing/` | gm/ID table sweep of the kit's sg13_lv devices, written to `build/sizing` |
+| `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
+| `tests/` | tests of the measurements, and their own cases |
+| `doc/` | design review and design notes |
