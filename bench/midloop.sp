@@ -12,7 +12,8 @@ Xcore iin iout vref range_lo n1 x_in x_fb x_out x_in x_fb x_out
 Vprobe vmid_fb vmid dc 0 ac 1
 Iprobe 0 vmid dc 0 ac 0
 
-.option method=gear reltol=1e-4
+* vmid start for the operating point, which otherwise fails at ss_cold
+.nodeset v(vmid)={vref} v(vmid_fb)={vref}
 
 .control
 save v(vmid) v(vmid_fb) vprobe#branch

@@ -40,9 +40,12 @@ Loop sign judged where the filter loop still acts
 
 Operating point of the mid-rail loop bench at ss_cold
    ``midloop`` stopped at ss_cold with "timestep too small" in the operating
-   point. With ``.option method=gear reltol=1e-4`` the fallback transient
-   operating point converges, and a run with a ``.nodeset`` of vmid instead
-   gave the same margin (70.5 degrees), so the bench uses the gear option.
+   point. ``.option method=gear reltol=1e-4`` let ngspice's transient fallback
+   converge, but the sign-off run noted that the operating point came only
+   from that fallback, and with the noise-redesigned conveyor it gave 67.2
+   degrees where a true DC solution gives 69.5. A ``.nodeset`` of vmid at vref
+   lets source stepping find the DC operating point at every corner, so the
+   bench uses that.
 
 Output conveyor's Z current includes its capacitive X current
    The output conveyor drives 12.45 kOhm, five times R1, so the current into

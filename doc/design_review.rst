@@ -121,7 +121,11 @@ listed in ``signoff/pending``.
      - After reset the logic holds ``range_lo`` high for a start-up count
        sized from the slowest bias and vmid settling, then starts the settling
        count. Its bench requests the high range during reset.
-     - Not built yet (``logic`` in ``signoff/pending``).
+     - Not built yet (``logic`` in ``signoff/pending``). The case holds: a
+       ``startup`` run at ss_cold with a long record showed vmid at 0.39 V of
+       its final 0.54 V 7 us after the ramp, and within 0.5% only after
+       25 us, far beyond the 5.4 us that the plan's count leaves. The benches
+       now change the range at 30 us.
    * - S3
      - ``ready`` stays high for the two synchroniser clocks after a new range
        request, so the system can accept the old range.
