@@ -139,3 +139,44 @@ def test_loop_post_script_with_a_file_missing_fails(tmp_path, absent):
     done = run_module("measure.loop", folder=tmp_path)
     assert done.returncode != 0
     assert figures(done.stdout) == {}
+
+
+def write_midloop_run(folder, second, impedance):
+    """The midloop bench's files: a two-pole buffer loop, and a vmid impedance."""
+    sweep = np.logspace(3, 9, 241)
+    gm = two_pole(sweep, 1e4, 1e3, second)
+    left, right, probe_current = probe_runs(sweep, gm, np.full(len(sweep), 1.0), 2j * np.pi * sweep * 20e-15)
+    write_wrdata(folder / "midloop_voltage.dat", "frequency", sweep, {"v(vmid)": left, "v(vmid_fb)": right})
+    write_wrdata(folder / "midloop_current.dat", "frequency", sweep, {"i(vprobe)": probe_current, "v(vmid)": impedance(sweep)})
+    return sweep, gm / (1.0 + 2j * np.pi * sweep * 20e-15)
+
+
+def test_midloop_post_script(tmp_path):
+    # 2 Ohm and 0.4 uH, so 20.2 Ohm at 8 MHz with a 2 Ohm real part
+    sweep, ratio = write_midloop_run(tmp_path, 80e6, lambda f: 2 + 2j * np.pi * f * 0.4e-6)
+    done = run_module("measure.midloop", folder=tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    expected, crossing = margin.phase_margin(sweep, ratio, sweep[0])
+    assert found["pm_deg"] == pytest.approx(expected, rel=1e-5)
+    assert found["f_unity_mhz"] == pytest.approx(crossing / 1e6, rel=1e-5)
+    assert found["zout_8m_ohm"] == pytest.approx(abs(2 + 2j * np.pi * 8e6 * 0.4e-6), rel=1e-2)
+    assert found["zout_re_8m_ohm"] == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("absent", ["midloop_voltage.dat", "midloop_current.dat"])
+def test_midloop_post_script_with_a_file_missing_fails(tmp_path, absent):
+    write_midloop_run(tmp_path, 80e6, lambda f: np.full(len(f), 2.0))
+    (tmp_path / absent).unlink()
+    done = run_module("measure.midloop", folder=tmp_path)
+    assert done.returncode != 0
+
+
+def test_midloop_post_script_short_of_8_mhz_fails(tmp_path):
+    sweep = np.logspace(3, 6, 61)
+    left, right, probe_current = probe_runs(sweep, two_pole(sweep, 1e4, 1e3, 80e6), np.ones(len(sweep)), 0)
+    write_wrdata(tmp_path / "midloop_voltage.dat", "frequency", sweep, {"v(vmid)": left, "v(vmid_fb)": right})
+    write_wrdata(tmp_path / "midloop_current.dat", "frequency", sweep, {"i(vprobe)": probe_current, "v(vmid)": np.full(len(sweep), 2.0)})
+    done = run_module("measure.midloop", folder=tmp_path)
+    assert done.returncode != 0
+    assert "8e+06" in done.stderr
