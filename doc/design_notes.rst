@@ -2,16 +2,21 @@ Design notes
 ============
 
 These are the design failures met while the filter was brought up on
-transistors, each with its cause and the fix. Figures are from the schematic,
-from ``signoff sim signoff/dogif.toml BENCH --corner CORNER --samples 0`` unless
-a note says otherwise.
+transistors, each with its cause and the fix. Every figure is from the
+schematic, with the design as it stood at that step. Unless a note names
+another run, a figure comes from ``signoff sim signoff/dogif.toml BENCH
+--corner CORNER --samples 0`` on the bench the note names. A probe deck is a
+throwaway deck, run once the same way and not kept in the tree. Figures from
+the ideal stand-in conveyors (``tests/cases/ideal.toml``) are from a model and
+say so.
 
 Filter
 ------
 
 Q and gain set by the switch on-resistance
-   With lag-free stand-in conveyors and 15-finger switches (98 Ohm) the high
-   range gave Q 3.46 and -3.3 dB, and with the transistor conveyors the same
+   With the lag-free stand-in conveyors (a model) and 15-finger switches
+   (98 Ohm), ``ac`` gave a high-range Q of 3.46 and -3.3 dB, and with the
+   transistor conveyors the same
    switches gave Q 7.27 and +4.5 dB (``ac`` at tt). The cause is that the
    switch's lead, 2 w Ron Cu over the two integrators, has to cancel the
    conveyors' own lag, and both scale with frequency, so only their difference
@@ -22,8 +27,9 @@ Q and gain set by the switch on-resistance
 Benches read the filter before vmid had settled
    ``startup`` at ss_cold read +4.3 dB and ``tone`` +3.6 dB, against +2.3 dB
    from ``ac``. The buffer's input filter (400 kOhm and 10 pF behind the 10 kOhm
-   source) makes vmid rise with a time constant of about 4.6 us, and at 7 us,
-   where the tone started, vmid was 0.39 V of its final 0.54 V. vmid is within
+   source) makes vmid rise with a time constant of about 4.6 us. A probe deck,
+   the ``startup`` deck run to 37 us with vmid saved, showed vmid at 0.39 V of
+   its final 0.54 V at 7 us, where the tone started. vmid is within
    0.5% 25 us after the ramp at ss_cold, so every transient now changes the
    range at 30 us and starts its tone 2 us later. The start-up time goes into
    the datasheet, and the control logic must hold the low range at least that
@@ -34,7 +40,8 @@ Loop sign judged where the filter loop still acts
    "not negative feedback at 1 MHz". With the filter loop opened at one Y, the
    conveyor under test still reaches its own probe through the other two
    conveyors, the open integrators on n1 and n2, and vmid. Below f0 that path
-   dominates the return ratio (-4.7 at 1 kHz for the feedback conveyor). The
+   dominates the return ratio (-4.7 at 1 kHz for the feedback conveyor, from
+   ``loop`` with its sweeps started at 1 kHz). The
    sign is now judged at the first point above 3 f0, where the follower loop
    alone sets it, and a test with such a path below the floor was added.
 
@@ -51,8 +58,9 @@ Output conveyor's Z current includes its capacitive X current
    The output conveyor drives 12.45 kOhm, five times R1, so the current into
    the capacitance on its X (its divider capacitor, its Miller capacitor and
    the feedback conveyor's Y) is a larger share of its X current than in the
-   other two, and Z copies it. In the filter, Z over the R4 current read 1.05
-   at 1 MHz and 1.34 at 0.62 rad at 8 MHz, a time constant of about 14 ns, so
+   other two, and Z copies it. A probe deck, the ``ac`` set-up at tt printing
+   the output current over the R4 current, read 1.05 at 1 MHz and 1.34 at
+   0.62 rad at 8 MHz, a time constant of about 14 ns, so
    the high range read +1.38 dB and the low range -0.23 dB at tt. A low-pass in
    front of the output conveyor's Y would cancel it, but its resistor and the Y
    capacitance damp n2 in the high range alone. R4 is instead five and a half
@@ -70,9 +78,13 @@ High-range Q and gain at ss_cold
 Conveyor
 --------
 
+Figures without a filter bench named are from the block benches ``iccii_ac``,
+``iccii_z``, ``iccii_hd3`` and ``iccii_noise``.
+
 Noise
-   The first conveyor gave 33.6 pA/rtHz input-referred for the filter at tt,
-   against the specification's 15. A .noise breakdown put each conveyor at
+   The first conveyor gave 33.6 pA/rtHz input-referred for the filter at tt
+   (``noise``), against the specification's 15. A probe deck with the same
+   .noise at f0, summed by group, put each conveyor at
    about 19 pA/rtHz, with the PMOS load (L 0.25, whose flicker noise at 8 MHz
    was as large as its thermal noise), the pair, the divider resistors and the
    Z path (half-scale copies and a doubling mirror) in about equal shares.
@@ -111,6 +123,14 @@ Output conveyor margin at ff_cold
    capacitor of 0.44 pF with 4.2 kOhm brought it back to 58 degrees, and a
    longer zero resistor made it worse.
 
+Linearity lost at the corners with the noise redesign
+   The whole sign-off run after the noise redesign read the filter's HD3 at
+   ss_cold as -40.2 dBc (-50.5 before), the block bench ``iccii_hd3`` at
+   ff_hot as -44.8 dBc against the project's own -50, and ``iccii_x_gain`` at
+   ff_hot as -0.9697 against -0.97. The lower driver quiescent current and the
+   2.9 uA bias at ss_cold are the likely causes, but neither was checked on
+   its own. Still open, and listed in ``signoff/pending``.
+
 Operating point of the loop bench at ss_cold
    After a 1% width change ``loop`` failed its operating point at ss_cold,
    with gmin and source stepping failing and the fallback transient stopping
@@ -134,6 +154,9 @@ No degeneration under the pair
 
 Mid-rail buffer
 ---------------
+
+The figures of this section were read with the buffer's block bench
+``midbuf_zout`` and with ``midloop``, on the conveyors of that time.
 
 Output impedance at 8 MHz
    The first buffer had 112 Ohm at 8 MHz from a class-A output stage and a

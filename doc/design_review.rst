@@ -52,8 +52,9 @@ listed in ``signoff/pending``.
        ``vref`` pin sees 10 kOhm.
      - One recorded ``ac`` run both ways at tt, in the README. The plan's
        expectation that the two agree within 1% was wrong: with the
-       transistor filter f0 moved 1.5% and Q 4.4% in both ranges when the
-       mixer and load returned through the vref source.
+       transistor filter (schematic, ``ac`` at tt with and without
+       ``--at return_through_vref=1``) f0 moved 1.5% and Q 4.4% in both ranges
+       when the mixer and load returned through the vref source.
    * - R5
      - Power-up in the high range lets the off plates charge to vmid, so the
        first change to the low range kicks n1 and n2 by about 0.4 V.
@@ -102,8 +103,9 @@ listed in ``signoff/pending``.
        5 Ohm.
      - ``midloop`` prints the output impedance at 8 MHz (own row
        ``mid_zout_loaded``). Rows ``pm_mid`` and ``q_hi``, met. The filter's
-       load on vmid was read as +350 to +440 Ohm with stand-in conveyors, not
-       the plan's negative value, so the limit stands as a budget.
+       load on vmid was read as +350 to +440 Ohm by a throwaway deck on the
+       core with the ideal stand-in conveyors (a model, not the schematic),
+       not the plan's negative value, so the limit stands as a budget.
    * - S1
      - The f0, ratio and Q rows are judged on schematics. Wiring on the X
        driver and Z copy gates can add 0.02 rad of lag and take Q from 5.9 to
@@ -122,7 +124,8 @@ listed in ``signoff/pending``.
        sized from the slowest bias and vmid settling, then starts the settling
        count. Its bench requests the high range during reset.
      - Not built yet (``logic`` in ``signoff/pending``). The case holds: a
-       ``startup`` run at ss_cold with a long record showed vmid at 0.39 V of
+       ``startup`` run at ss_cold (schematic) with a long record and vmid
+       saved showed vmid at 0.39 V of
        its final 0.54 V 7 us after the ramp, and within 0.5% only after
        25 us, far beyond the 5.4 us that the plan's count leaves. The benches
        now change the range at 30 us.

@@ -57,13 +57,13 @@ Schematic with estimated wire loads and junction areas, tt, 1.2 V, 27 C. Each ro
 
 With the mixer and the next stage returned through the 10 kOhm vref source instead of the stiff bench node (`--at return_through_vref=1`), `ac` gives 7.49 and 1.98 MHz, Q 4.33 and 4.38, and +0.21 and -1.13 dB. The stiff return is the bench's default, because the system's mid-rail is not the IP's to load.
 
-Three rows are missed at ss_cold (high-range gain +3.16 dB, and `startup` and `tone` from it), and the noise is missed at typical. `signoff/pending` has each with its figure, and `doc/design_notes.rst` has the causes.
+In the whole sign-off run (`make signoff`, schematic), three rows are missed at ss_cold (high-range gain +3.16 dB, and `startup` and `tone` from it), and the noise is missed at typical. `signoff/pending` has each with its figure, and `doc/design_notes.rst` has the causes.
 
 The figures at every corner and under mismatch are in the sign-off report (`build/signoff/dogif/report.json` after `make signoff`). What is not met yet is listed in `signoff/pending`.
 
 ## Start-up
 
-`vmid` follows `vref` through the buffer's input filter, and is within 0.5% of its final value 25 us after the supply ramp at ss_cold. The filter must stay in the low range during that time (the range bank's off plates must not charge to mid-rail), and the benches change the range at 30 us.
+`vmid` follows `vref` through the buffer's input filter, and is within 0.5% of its final value 25 us after the supply ramp at ss_cold (schematic, the `startup` deck run once at ss_cold with vmid saved). The filter must stay in the low range during that time (the range bank's off plates must not charge to mid-rail), and the benches change the range at 30 us.
 
 ## Use
 
