@@ -7,8 +7,9 @@ DOGIF ac: centre frequency, Q and centre gain in both ranges
 
 Vsupply vdd 0 {vdd}
 Vrange range_drive 0 0
+Vreset reset_drive 0 0
 Iac ret iin DC 0 AC 1
-Xdogif iin iout vref range_lo vdd 0 dogif
+Xdogif iin iout vref range_lo reset vdd 0 dogif
 
 * off-unit probes, AC only in the plate run
 Iplate_c1u1 0 xdogif.xcore.c1u1 DC 0 AC 0
@@ -25,7 +26,7 @@ save i(vload) v(vdd) v(xdogif.xcore.c1u1) v(xdogif.xcore.c1u2) v(xdogif.xcore.c1
 + v(xdogif.xcore.c2u1) v(xdogif.xcore.c2u2) v(xdogif.xcore.c2u3)
 
 * high range
-ac dec 200 1meg 100meg
+ac dec 200 1meg 200meg
 wrdata ac_hi.dat i(vload)
 
 * off-unit plates at the high-range operating point
@@ -61,7 +62,7 @@ alter @iplate_c2u2[acmag] = 0
 alter @iplate_c2u3[acmag] = 0
 alter @iac[acmag] = 1
 alter @vrange[dc] = $supply_level
-ac dec 200 250k 25meg
+ac dec 200 250k 50meg
 wrdata ac_lo.dat i(vload)
 .endc
 .end

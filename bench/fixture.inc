@@ -22,5 +22,6 @@ Vload iout load 0
 Rload load ret 2k noisy=0
 Cload load ret 1p
 
-* range_lo driver
+* range_lo and reset drivers
 Rrange range_drive range_lo 500
+Rreset reset_drive reset 500

@@ -9,7 +9,7 @@ Ibn vbias ibn 5u
 Ibp ibp 0 5u
 
 * conveyor, Tian probe between x and xs
-Xdut y x xs z vmid ibn ibp vdd 0 iccii
+Xdut y x xs z vmid ibn ibp 0 vdd 0 iccii
 Vprobe x xs dc 0 ac 0
 Iprobe 0 x dc 0 ac 0
 Vy y 0 dc {vref} ac 0

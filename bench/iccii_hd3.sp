@@ -12,7 +12,7 @@ Ibp ibp 0 5u
 Vtone tone 0 dc {vref} sin({vref} 125.5m 8meg)
 Rsource tone y 1k
 
-Xdut y x x z vmid ibn ibp vdd 0 iccii
+Xdut y x x z vmid ibn ibp 0 vdd 0 iccii
 
 * X load R1
 XR1 x vmid 0 rppd w=1u l=9.42u b=0

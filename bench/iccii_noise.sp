@@ -9,7 +9,7 @@ Ibn vbias ibn 5u
 Ibp ibp 0 5u
 
 Vy y 0 dc {vref} ac 1
-Xdut y x x z vmid ibn ibp vdd 0 iccii
+Xdut y x x z vmid ibn ibp 0 vdd 0 iccii
 
 * X load R1
 XR1 x vmid 0 rppd w=1u l=9.42u b=0

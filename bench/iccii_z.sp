@@ -10,7 +10,7 @@ Ibp ibp 0 5u
 
 Vy y ystep {vref}
 Vstep ystep 0 0
-Xdut y x x z vmid ibn ibp vdd 0 iccii
+Xdut y x x z vmid ibn ibp 0 vdd 0 iccii
 
 * X load R1 through an ammeter, and the forcing source
 Vr1 x xr 0

@@ -6,8 +6,9 @@ DOGIF loop: phase margin of each conveyor's follower loop in the filter
 
 Vsupply vdd 0 {vdd}
 Vrange range_drive 0 0
+Vreset reset_drive 0 0
 Iac ret iin DC 0 AC 1
-Xcore iin iout vref range_lo n1 x_in x_fb x_out xs_in xs_fb xs_out
+Xcore iin iout vref range_lo reset n1 x_in x_fb x_out xs_in xs_fb xs_out
 + y_in y_fb y_out vmid vmid vdd 0 dogif_core
 
 * Tian probes, the voltage source from X to the sense pin and the current source into X

@@ -4,8 +4,9 @@ DOGIF mid-rail buffer loop, Tian probe between vmid and the buffer's sense pin
 
 Vdd vdd 0 {vdd}
 Vrange range_drive 0 0
+Vreset reset_drive 0 0
 
-Xcore iin iout vref range_lo n1 x_in x_fb x_out x_in x_fb x_out
+Xcore iin iout vref range_lo reset n1 x_in x_fb x_out x_in x_fb x_out
 + n1 x_out iin vmid vmid_fb vdd 0 dogif_core
 
 * Tian probe, voltage injection first

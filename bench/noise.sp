@@ -9,8 +9,9 @@ DOGIF noise: input-referred noise current at f0, high range
 * since their noise belongs to the neighbouring blocks. The 10 kOhm vref feed keeps its own.
 Vsupply vdd 0 {vdd}
 Vrange range_drive 0 0
+Vreset reset_drive 0 0
 Iac ret iin DC 0 AC 1
-Xdogif iin iout vref range_lo vdd 0 dogif
+Xdogif iin iout vref range_lo reset vdd 0 dogif
 
 .control
 * No save list in this deck, since ngspice then keeps no noise vectors.

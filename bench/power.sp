@@ -4,13 +4,15 @@ DOGIF power: idle supply power after a ramp from zero
 .include $ROOT/bench/fixture.inc
 
 .param vdd=1.2 vref=0.6
-* vmid is within 0.5% of its final value 25 us after the ramp at ss_cold (the buffer input filter).
-.param t_ramp=1u t_high=30u
+* vmid is within 0.5% of its final value 25 us after the ramp at ss_cold (the buffer input filter),
+* so the dividers are released at 28 us and the range changes at 30 us.
+.param t_ramp=1u t_hold=28u t_high=30u
 
-* ramp in the low range, then switch to the high range
+* ramp in the low range with the dividers held, then release them and switch to the high range
 Vsupply vdd 0 DC {vdd} PWL(0 0 {t_ramp} {vdd})
 Vrange range_drive 0 DC 0 PWL(0 0 {t_ramp} {vdd} {t_high} {vdd} {t_high + 1n} 0)
-Xdogif iin iout vref range_lo vdd 0 dogif
+Vreset reset_drive 0 DC 0 PWL(0 0 {t_ramp} {vdd} {t_hold} {vdd} {t_hold + 1n} 0)
+Xdogif iin iout vref range_lo reset vdd 0 dogif
 
 .control
 save i(vsupply) v(vdd)

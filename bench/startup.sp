@@ -5,12 +5,13 @@ DOGIF startup: high-range gain at f0 after the supply ramps from zero
 
 .param vdd=1.2 vref=0.6
 * vmid is within 0.5% of its final value 25 us after the ramp at ss_cold (the buffer input filter),
-* so the range changes at 30 us.
-.param t_ramp=1u t_high=30u t_on=32u t_off=36u amplitude=10u
+* so the dividers are released at 28 us and the range changes at 30 us.
+.param t_ramp=1u t_hold=28u t_high=30u t_on=32u t_off=36u amplitude=10u
 
-* ramp in the low range, then switch to the high range
+* ramp in the low range with the dividers held, then release them and switch to the high range
 Vsupply vdd 0 DC {vdd} PWL(0 0 {t_ramp} {vdd})
 Vrange range_drive 0 DC 0 PWL(0 0 {t_ramp} {vdd} {t_high} {vdd} {t_high + 1n} 0)
+Vreset reset_drive 0 DC 0 PWL(0 0 {t_ramp} {vdd} {t_hold} {vdd} {t_hold + 1n} 0)
 
 * gated tone, its frequency set from the .ac run
 Iac ret iin DC 0 AC 1
@@ -19,7 +20,7 @@ Vgate gate 0 PWL(0 0 {t_on} 0 {t_on + 1n} 1 {t_off} 1 {t_off + 1n} 0)
 Bmixer ret mixer I = {amplitude}*v(tone)*v(gate)
 Vmixer mixer iin 0
 
-Xdogif iin iout vref range_lo vdd 0 dogif
+Xdogif iin iout vref range_lo reset vdd 0 dogif
 
 .control
 set wr_singlescale

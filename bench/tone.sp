@@ -5,12 +5,13 @@ DOGIF tone: pass gain at f0 in both ranges, with range_lo switched during the ru
 
 .param vdd=1.2 vref=0.6
 * vmid is within 0.5% of its final value 25 us after the ramp at ss_cold (the buffer input filter),
-* so the range changes at 30 us.
-.param t_ramp=1u t_high=30u t_on_hi=32u t_off_hi=38u t_low=39u t_on_lo=41u t_off_lo=53u amplitude=10u
+* so the dividers are released at 28 us and the range changes at 30 us.
+.param t_ramp=1u t_hold=28u t_high=30u t_on_hi=32u t_off_hi=38u t_low=39u t_on_lo=41u t_off_lo=53u amplitude=10u
 
 * ramp in the low range, high range for the first tone, low range for the second
 Vsupply vdd 0 DC {vdd} PWL(0 0 {t_ramp} {vdd})
 Vrange range_drive 0 DC 0 PWL(0 0 {t_ramp} {vdd} {t_high} {vdd} {t_high + 1n} 0 {t_low} 0 {t_low + 1n} {vdd})
+Vreset reset_drive 0 DC 0 PWL(0 0 {t_ramp} {vdd} {t_hold} {vdd} {t_hold + 1n} 0)
 
 * gated tones, their frequencies set from the .ac runs
 Iac ret iin DC 0 AC 1
@@ -21,7 +22,7 @@ Vgate_lo gate_lo 0 PWL(0 0 {t_on_lo} 0 {t_on_lo + 1n} 1 {t_off_lo} 1 {t_off_lo +
 Bmixer ret mixer I = {amplitude}*(v(tone_hi)*v(gate_hi) + v(tone_lo)*v(gate_lo))
 Vmixer mixer iin 0
 
-Xdogif iin iout vref range_lo vdd 0 dogif
+Xdogif iin iout vref range_lo reset vdd 0 dogif
 
 .control
 set wr_singlescale

@@ -1,13 +1,13 @@
 * DOGIF core: three ICCII-, passives, bias, mid-rail buffer and range switches
 * Sense and Y pins of each conveyor come out so that the loop bench can break them.
 * The input node iin is n2 of the plan.
-.subckt dogif_core iin iout vref range_lo n1 x_in x_fb x_out xs_in xs_fb xs_out
+.subckt dogif_core iin iout vref range_lo reset n1 x_in x_fb x_out xs_in xs_fb xs_out
 + y_in y_fb y_out vmid vmid_fb vdd vss
 
 * conveyors
-Xin  y_in  x_in  xs_in  iin  vmid ibn_in  ibp_in  vdd vss iccii
-Xfb  y_fb  x_fb  xs_fb  n1   vmid ibn_fb  ibp_fb  vdd vss iccii
-Xout y_out x_out xs_out iout vmid ibn_out ibp_out vdd vss iccii
+Xin  y_in  x_in  xs_in  iin  vmid ibn_in  ibp_in  reset vdd vss iccii
+Xfb  y_fb  x_fb  xs_fb  n1   vmid ibn_fb  ibp_fb  reset vdd vss iccii
+Xout y_out x_out xs_out iout vmid ibn_out ibp_out reset vdd vss iccii
 
 * bias and mid-rail
 Xbias vbn vbp vdd vss biasgen
@@ -25,18 +25,12 @@ XR3c r3b r3c vss rppd w=1u l=9.42u b=0
 XR3d r3c r3d vss rppd w=1u l=9.42u b=0
 XR3e r3d vmid vss rppd w=1u l=9.42u b=0
 
-* R4: five and a half units, the half as two units in parallel
-* The output conveyor's Z also carries the current of the capacitance on its X
-* (divider, Cc and the feedback conveyor's Y), about 14 ns with R4, which adds
-* +2.3 dB at 8 MHz and +0.6 dB at 2 MHz. The extra half unit takes 0.83 dB off
-* both ranges and centres them.
+* R4: five units in series, as R3
 XR4a x_out r4a vss rppd w=1u l=9.42u b=0
 XR4b r4a   r4b vss rppd w=1u l=9.42u b=0
 XR4c r4b   r4c vss rppd w=1u l=9.42u b=0
 XR4d r4c   r4d vss rppd w=1u l=9.42u b=0
-XR4e r4d   r4e vss rppd w=1u l=9.42u b=0
-XR4f r4e  vmid vss rppd w=1u l=9.42u b=0
-XR4g r4e  vmid vss rppd w=1u l=9.42u b=0
+XR4e r4d  vmid vss rppd w=1u l=9.42u b=0
 
 * C1 and C2: four 8 pF units each, bottom plate to its own switch
 XC1f n1 c1f  cap_cmim w=73.03u l=73.03u

@@ -71,3 +71,20 @@ def centre(frequency, response):
 
     f0, f_lower, f_upper = float(10 ** peak_x), float(10 ** lower), float(10 ** upper)
     return Centre(f0=f0, q=f0 / (f_upper - f_lower), gain_db=peak_db, lower=f_lower, upper=f_upper)
+
+
+def ideal_level_db(centre_found, frequency):
+    """The ideal biquad of the found f0 and Q at a frequency, against its own centre."""
+    ratio = frequency / centre_found.f0
+    level = (ratio / centre_found.q) / math.hypot(1 - ratio * ratio, ratio / centre_found.q)
+    return 20 * math.log10(level)
+
+
+def level_db(frequency, response, centre_found, at):
+    """|H| at a frequency inside the sweep, against the found centre gain, interpolated in log axes."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"the sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not reach {at:.4g} Hz")
+    decibels = np.interp(math.log10(at), np.log10(frequency), 20 * np.log10(magnitude))
+    return float(decibels) - centre_found.gain_db

@@ -79,6 +79,9 @@ def test_ac_post_script(tmp_path):
     assert found["q_lo"] == pytest.approx(5.3, rel=2e-3)
     assert found["gain_lo_db"] == pytest.approx(20 * math.log10(1.1), abs=0.01)
     assert found["f0_ratio"] == pytest.approx(7.2 / 1.92, rel=2e-3)
+    for band, q in (("hi", 4.4), ("lo", 5.3)):
+        assert found[f"stop_{band}_db"] == pytest.approx(20 * math.log10((10 / q) / math.hypot(99, 10 / q)), abs=0.03)
+        assert found[f"stop_{band}_err_db"] == pytest.approx(0, abs=0.03)
 
 
 def test_ac_post_script_without_low_range_fails(tmp_path):
@@ -102,3 +105,32 @@ def test_ac_post_script_without_run_folder_fails():
     done = run_module("measure.ac")
     assert done.returncode != 0
     assert figures(done.stdout) == {}
+
+
+@pytest.mark.parametrize("f0, q", [(8e6, 5.0), (6.4e6, 4.0), (9.6e6, 6.25)])
+def test_ideal_stopband_matches(f0, q):
+    values = bandpass(SWEEP, f0, q, 0.8)
+    found = response.centre(SWEEP, values)
+    level = response.level_db(SWEEP, values, found, 10 * f0)
+    # |H(10 f0)| / |H(f0)| = (10/Q) / hypot(99, 10/Q)
+    assert level == pytest.approx(20 * math.log10((10 / q) / math.hypot(99, 10 / q)), abs=0.02)
+    assert level - response.ideal_level_db(found, 10 * f0) == pytest.approx(0, abs=0.02)
+
+
+def test_stopband_zero_reads_its_lift():
+    """A zero at 5 f0 lifts 10 f0 by |1 + 2j| against the centre's |1 + 0.2j|, 6.82 dB.
+
+    It also moves the found f0 and Q a little, which the reading takes along.
+    """
+    f0, q = 8e6, 5.0
+    values = bandpass(SWEEP, f0, q) * (1 + 1j * SWEEP / (5 * f0))
+    found = response.centre(SWEEP, values)
+    error = response.level_db(SWEEP, values, found, 10 * found.f0) - response.ideal_level_db(found, 10 * found.f0)
+    assert error == pytest.approx(20 * math.log10(abs(1 + 2j) / abs(1 + 0.2j)), abs=0.05)
+
+
+def test_stopband_beyond_the_sweep_fails():
+    values = bandpass(SWEEP, 12e6, 5.0)
+    found = response.centre(SWEEP, values)
+    with pytest.raises(MeasureError):
+        response.level_db(SWEEP, values, found, 10 * found.f0)
