@@ -18,6 +18,4 @@ XNfb  ibp_fb  vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8
 XNout ibp_out vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire load estimates, gate lines along the bank
-Cw_vbn vbn vss 10f
-Cw_vbp vbp vss 10f
 .ends biasmir

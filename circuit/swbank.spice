@@ -31,5 +31,4 @@ XS22 c2u2 gate vss vss sg13_lv_nmos w={wsw} l=0.13u ng={fingers} as={asw} ad={as
 XS23 c2u3 gate vss vss sg13_lv_nmos w={wsw} l=0.13u ng={fingers} as={asw} ad={asw} ps={psw} pd={psw}
 
 * wire load estimates
-Cw_gate gate vss 15f
 .ends swbank

@@ -1,0 +1,513 @@
+#!/usr/bin/env python3
+"""Draws the DOGIF range switch bank and bias mirror bank as GDS from the kit's device cells."""
+import argparse
+import json
+import math
+import os
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "layout"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+# switch bank sizes, as in circuit/swbank.spice
+SWITCH_FINGER = 0.5
+SWITCH_LENGTH = 0.13
+FIXED_FINGERS = 11
+SWITCHED_FINGERS = 11
+SWITCH_ROWS = 1
+
+# range_lo drivers: finger width and fingers
+DRIVERS = {"XIn1": (0.5, 1), "XIn2": (1.0, 2), "XIp1": (1.0, 1), "XIp2": (2.0, 2)}
+DRIVER_LENGTH = 0.13
+
+# bias mirror sizes, as in circuit/biasmir.spice
+MIRROR_LENGTH = 2.0
+MIRROR_PMOS_WIDTH = 8.0
+MIRROR_NMOS_WIDTH = 4.0
+MIRROR_SPLIT = 4
+MIRROR_PMOS_OUTPUTS = ["ibn_in", "ibn_fb", "ibn_out", "ibn_mid"]
+MIRROR_NMOS_OUTPUTS = ["ibp_in", "ibp_fb", "ibp_out"]
+FILTER_CAP_SIDE = 51.6
+
+# layers
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+NWELL = (31, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
+VIAS = [VIA1, VIA2, VIA3, VIA4]
+PIN = 2
+LABEL = 25
+
+# wiring pitches
+GRID = 0.005
+BUS_WIDTH = 0.3
+BUS_PITCH = 0.6
+STRAP_WIDTH = 0.3
+STRAP_PITCH = 0.8
+ISLAND_GAP = 1.0
+BLOCK_GAP = 1.5
+RING_GAP = 1.5
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def via1(cell, x, y):
+    """Via1 with a Metal1 landing that takes the endcap in y."""
+    rect(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(cell, METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+
+
+def via2(cell, x, y):
+    rect(cell, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def stack(cell, x, y, bottom, top):
+    """A 2 by 2 via array on every cut from metal index bottom up to top (1 is Metal1)."""
+    half = 0.35
+    for level in range(bottom, top + 1):
+        rect(cell, METALS[level - 1], x - half, y - half, x + half, y + half)
+    for level in range(bottom, top):
+        for dx in (-0.205, 0.205):
+            for dy in (-0.205, 0.205):
+                rect(cell, VIAS[level - 1], x + dx - 0.095, y + dy - 0.095, x + dx + 0.095, y + dy + 0.095)
+
+
+def label(cell, layer, text, x, y, half=0.1):
+    rect(cell, (layer[0], PIN), x - half, y - half, x + half, y + half)
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=LABEL))
+
+
+# kit device cells
+
+class Devices:
+    """The kit's device cells that a drawing needs, made by KLayout one after another."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.wanted = {}
+        self.cells = {}
+
+    def want(self, device, **params):
+        name = device + "_" + "_".join(f"{key}{value}" for key, value in sorted(params.items()))
+        name = name.replace(".", "p").replace("-", "m")
+        self.wanted[name] = {"device": device, "params": params}
+        return name
+
+    def make(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        jobs = []
+        for name, request in self.wanted.items():
+            if name in self.cells:
+                continue
+            out = self.folder / f"{name}.gds"
+            out.unlink(missing_ok=True)
+            jobs.append({**request, "name": name, "out": str(out)})
+        with tempfile.NamedTemporaryFile("w", suffix=".json", delete=False) as handle:
+            json.dump(jobs, handle)
+        env = {**os.environ, "KLAYOUT_PATH": str(KIT)}
+        script = Path(__file__).with_name("pcell.py")
+        run = subprocess.run(["klayout", "-zz", "-rd", f"jobs={handle.name}", "-r", str(script)],
+                             env=env, capture_output=True, text=True)
+        os.unlink(handle.name)
+        for job in jobs:
+            path = Path(job["out"])
+            if run.returncode or not path.exists():
+                sys.exit(f"KLayout did not make {job['name']}:\n{run.stdout}{run.stderr}")
+            library = gdstk.read_gds(str(path))
+            self.cells[job["name"]] = library.top_level()[0]
+
+    def get(self, device, **params):
+        name = self.want(device, **params)
+        if name not in self.cells:
+            self.make()
+        return self.cells[name]
+
+    def __getitem__(self, name):
+        if name not in self.cells:
+            self.make()
+        return self.cells[name]
+
+
+def shapes(cell, layer):
+    """Distinct bounding boxes of a cell's polygons on one layer, left to right."""
+    boxes = {tuple(round(v, 4) for corner in polygon.bounding_box() for v in corner)
+             for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer}
+    return sorted(boxes)
+
+
+def extent(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+# finger rows
+
+@dataclass
+class Island:
+    """One device cell whose gates and source/drain strips are wired to the nets given."""
+    device: str
+    gates: list
+    strips: list
+
+
+@dataclass
+class Block:
+    cell: gdstk.Cell
+    buses: list = field(default_factory=list)  # (net, y, x0, x1)
+    box: tuple = (0, 0, 0, 0)
+
+
+def finger_plan(pairs, source, start=None, end=None, dummy=None):
+    """Gates and strips of an island: pairs share a drain between two gates of their unit,
+    a lone finger sits at an end with its drain outermost, and a dummy is shorted to the rail."""
+    gates, strips = [], []
+    if dummy:
+        gates.append(dummy)
+        strips += [dummy, source]
+    elif start:
+        gates.append(start[0])
+        strips += [start[1], source]
+    else:
+        strips.append(source)
+    for gate, drain in pairs:
+        gates += [gate, gate]
+        strips += [drain, source]
+    if dummy:
+        gates.append(dummy)
+        strips.append(dummy)
+    elif end:
+        gates.append(end[0])
+        strips.append(end[1])
+    return gates, strips
+
+
+def row_block(name, devices, islands, gate_buses, strip_buses, bulk, well):
+    """A row of islands with gate contacts and buses above, strip buses below and a tie
+    bar under the bulk bus, which is the lowest."""
+    cell = gdstk.Cell(name)
+    x = 0.0
+    placed = []
+    for island in islands:
+        device = devices[island.device]
+        active = extent(shapes(device, ACTIV))
+        offset = x - active[0]
+        cell.add(gdstk.Reference(device, (offset, 0)))
+        placed.append((island, device, offset))
+        x = offset + active[2] + ISLAND_GAP
+    top = max(extent(shapes(device, ACTIV))[3] for _, device, _ in placed)
+    left = min(offset + extent(shapes(device, ACTIV))[0] for _, device, offset in placed)
+    right = max(offset + extent(shapes(device, ACTIV))[2] for _, device, offset in placed)
+
+    pad_y = snap(top + 0.4)
+    gate_y = {net: snap(pad_y + 0.8 + BUS_PITCH * k) for k, net in enumerate(gate_buses)}
+    strip_y = {net: snap(-0.7 - BUS_PITCH * k) for k, net in enumerate(strip_buses)}
+    strip_y[bulk] = snap(-0.7 - BUS_PITCH * len(strip_buses) - 0.6)
+    reach = {("gate", net): [] for net in gate_y} | {("strip", net): [] for net in strip_y}
+
+    for island, device, offset in placed:
+        polys = shapes(device, GATPOLY)
+        strips = [box for box in shapes(device, METAL1) if box[2] - box[0] < 0.3]
+        if len(polys) != len(island.gates) or len(strips) != len(island.strips):
+            sys.exit(f"{island.device}: {len(polys)} gates and {len(strips)} strips drawn, "
+                     f"{len(island.gates)} and {len(island.strips)} wired")
+
+        # gate contacts
+        for poly, net in zip(polys, island.gates):
+            xc = offset + (poly[0] + poly[2]) / 2
+            half = max(0.15, (poly[2] - poly[0]) / 2)
+            rect(cell, GATPOLY, offset + poly[0], poly[3], offset + poly[2], pad_y)
+            rect(cell, GATPOLY, xc - half, pad_y - 0.15, xc + half, pad_y + 0.15)
+            rect(cell, CONT, xc - 0.08, pad_y - 0.08, xc + 0.08, pad_y + 0.08)
+            rect(cell, METAL1, xc - 0.08, pad_y - 0.13, xc + 0.08, gate_y[net])
+            via1(cell, xc, gate_y[net])
+            reach["gate", net].append(xc)
+
+        # source and drain strips
+        for strip, net in zip(strips, island.strips):
+            xc = offset + (strip[0] + strip[2]) / 2
+            rect(cell, METAL1, offset + strip[0], strip[1], offset + strip[2], strip_y[net])
+            via1(cell, xc, strip_y[net])
+            reach["strip", net].append(xc)
+
+    # tie bar under the bulk bus
+    tie_length = snap(right - left + 1.0)
+    if well:
+        tie = devices.get("ntap1", w=f"{tie_length}u", l="1u")
+    else:
+        tie = devices.get("ptap1", w=f"{tie_length}u", l="0.78u")
+    tie_box = extent(shapes(tie, ACTIV))
+    tie_x = left - 0.5
+    tie_y = strip_y[bulk] - (tie_box[3] - tie_box[1]) / 2
+    cell.add(gdstk.Reference(tie, (tie_x, tie_y)))
+    taken = [x for xs in reach.values() for x in xs]
+    for xc in (tie_x + 0.5, tie_x + tie_length - 0.5):
+        if all(abs(xc - x) > 0.45 for x in taken):
+            via1(cell, xc, strip_y[bulk])
+            reach["strip", bulk].append(xc)
+
+    if well:
+        wells = [offset + box[0] for _, device, offset in placed for box in shapes(device, NWELL)]
+        tops = [box[3] for _, device, _ in placed for box in shapes(device, NWELL)]
+        rect(cell, NWELL, min(wells + [tie_x - 0.24]), tie_y - 0.24,
+             max(tie_x + tie_length + 0.24, right + 0.31), max(tops))
+
+    block = Block(cell)
+    for (side, net), xs in reach.items():
+        if xs:
+            y = (gate_y if side == "gate" else strip_y)[net]
+            x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+            rect(cell, METAL2, x0, y - BUS_WIDTH / 2, x1, y + BUS_WIDTH / 2)
+            block.buses.append((net, y, x0, x1))
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    block.box = (bx0, by0, bx1, by1)
+    return block
+
+
+# cell assembly
+
+class Assembly:
+    """Blocks placed in one cell, same-net buses joined by vertical Metal3 straps."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.buses = []
+        self.terminals = []  # (net, x, y): points on Metal3 that a strap must reach
+        self.straps = {}
+
+    def place(self, block, x, top):
+        """Places a block with its top edge at top and its left edge at x."""
+        dx, dy = x - block.box[0], top - block.box[3]
+        self.cell.add(gdstk.Reference(block.cell, (dx, dy)))
+        for net, y, x0, x1 in block.buses:
+            self.buses.append((net, y + dy, x0 + dx, x1 + dx))
+        return (block.box[0] + dx, block.box[1] + dy, block.box[2] + dx, block.box[3] + dy)
+
+    def strap(self, net, x):
+        """Joins every bus and terminal of a net with a vertical Metal3 strap at x."""
+        ys = []
+        for bus_net, y, x0, x1 in self.buses:
+            if bus_net != net:
+                continue
+            if x > x1 - 0.25:
+                rect(self.cell, METAL2, x1 - 0.1, y - BUS_WIDTH / 2, x + 0.25, y + BUS_WIDTH / 2)
+            elif x < x0 + 0.25:
+                rect(self.cell, METAL2, x - 0.25, y - BUS_WIDTH / 2, x0 + 0.1, y + BUS_WIDTH / 2)
+            via2(self.cell, x, y)
+            ys.append(y)
+        ys += [y for term, tx, y in self.terminals if term == net and abs(tx - x) < 1e-6]
+        if not ys:
+            sys.exit(f"no bus of {net} to strap")
+        rect(self.cell, METAL3, x - STRAP_WIDTH / 2, min(ys) - 0.25, x + STRAP_WIDTH / 2, max(ys) + 0.25)
+        self.straps[net] = (x, min(ys) - 0.25, max(ys) + 0.25)
+
+    def label_bus(self, net, text=None):
+        for bus_net, y, x0, x1 in self.buses:
+            if bus_net == net:
+                label(self.cell, METAL2, text or net, (x0 + x1) / 2 if x1 - x0 < 4 else x0 + 1.0, y)
+                return
+        sys.exit(f"no bus of {net} to label")
+
+    def box(self):
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        return x0, y0, x1, y1
+
+    def ring(self, devices, net="vss"):
+        """A substrate tie ring around everything, joined to the net's strap at the bottom."""
+        x0, y0, x1, y1 = self.box()
+        x0, y0 = snap(x0 - RING_GAP - 0.78), snap(y0 - RING_GAP - 0.78)
+        x1, y1 = snap(x1 + RING_GAP + 0.78), snap(y1 + RING_GAP + 0.78)
+        width, height = snap(x1 - x0), snap(y1 - y0)
+        across = devices.get("ptap1", w=f"{width}u", l="0.78u")
+        side = devices.get("ptap1", w="0.78u", l=f"{snap(height - 2 * 0.78 - 1.0)}u")
+        self.cell.add(gdstk.Reference(across, (x0, y0)))
+        self.cell.add(gdstk.Reference(across, (x0, y1 - 0.78)))
+        self.cell.add(gdstk.Reference(side, (x0, y0 + 0.78 + 0.5)))
+        self.cell.add(gdstk.Reference(side, (x1 - 0.78, y0 + 0.78 + 0.5)))
+        for xs in (x0, x1 - 0.78):
+            rect(self.cell, METAL1, xs + 0.09, y0 + 0.09, xs + 0.69, y1 - 0.09)
+        x, low, _ = self.straps[net]
+        stack(self.cell, x, y0 + 0.39, 1, 3)
+        rect(self.cell, METAL3, x - STRAP_WIDTH / 2, y0 + 0.39, x + STRAP_WIDTH / 2, low + 0.3)
+
+
+# range switch bank
+
+SWITCH_UNITS = [("c1f", "vdd", FIXED_FINGERS), ("c2f", "vdd", FIXED_FINGERS),
+                ("c1u1", "gate", SWITCHED_FINGERS), ("c1u2", "gate", SWITCHED_FINGERS),
+                ("c1u3", "gate", SWITCHED_FINGERS), ("c2u1", "gate", SWITCHED_FINGERS),
+                ("c2u2", "gate", SWITCHED_FINGERS), ("c2u3", "gate", SWITCHED_FINGERS)]
+
+
+def interleave(units):
+    """Pairs of every unit spread evenly along one sequence, mirrored about its middle."""
+    tokens = []
+    for index, (drain, gate, fingers) in enumerate(units):
+        pairs = fingers // 2
+        for k in range(pairs):
+            place = (k + 0.5) / pairs
+            tokens.append((place, index if place <= 0.5 else -index, (gate, drain)))
+    return [token[2] for token in sorted(tokens)]
+
+
+def switch_islands(devices):
+    pairs = interleave(SWITCH_UNITS)
+    singles = [(gate, drain) for drain, gate, fingers in SWITCH_UNITS if fingers % 2]
+    count = max(1, math.ceil(len(singles) / 2))
+    islands = []
+    for k in range(count):
+        chunk = pairs[k * len(pairs) // count:(k + 1) * len(pairs) // count]
+        start = singles[2 * k] if 2 * k < len(singles) else None
+        end = singles[2 * k + 1] if 2 * k + 1 < len(singles) else None
+        gates, strips = finger_plan(chunk, "vss", start, end)
+        name = devices.want("nmos", w=f"{snap(len(gates) * SWITCH_FINGER)}u", l=f"{SWITCH_LENGTH}u", ng=len(gates))
+        islands.append(Island(name, gates, strips))
+    rows = [islands[k * len(islands) // SWITCH_ROWS:(k + 1) * len(islands) // SWITCH_ROWS] for k in range(SWITCH_ROWS)]
+    return [row for row in rows if row]
+
+
+def driver(devices, kind, name, gate, drain, source):
+    width, fingers = DRIVERS[name]
+    gates, strips = finger_plan([(gate, drain)] * (fingers // 2), source, end=(gate, drain) if fingers % 2 else None)
+    device = devices.want(kind, w=f"{snap(width * fingers)}u", l=f"{DRIVER_LENGTH}u", ng=fingers)
+    return Island(device, gates, strips)
+
+
+def swbank(devices):
+    rows = switch_islands(devices)
+    low = [driver(devices, "nmos", "XIn1", "range_lo", "rb", "vss"), driver(devices, "nmos", "XIn2", "rb", "gate", "vss")]
+    high = [driver(devices, "pmos", "XIp1", "range_lo", "rb", "vdd"), driver(devices, "pmos", "XIp2", "rb", "gate", "vdd")]
+    devices.make()
+
+    units = [drain for drain, _, _ in SWITCH_UNITS]
+    assembly = Assembly("swbank")
+    top, right = 0.0, 0.0
+    for k, row in enumerate(rows):
+        box = assembly.place(row_block(f"swbank_row{k}", devices, row, ["vdd", "gate"], units, "vss", well=False), 0.0, top)
+        top, right = box[1] - BLOCK_GAP, max(right, box[2])
+
+    # drivers right of the straps
+    nets = ["vss", "vdd", "gate", "rb", "range_lo"] + (units if len(rows) > 1 else [])
+    columns = {net: snap(right + 1.0 + STRAP_PITCH * k) for k, net in enumerate(nets)}
+    left = max(columns.values()) + 1.0
+    box = assembly.place(row_block("swbank_drive_n", devices, low, ["range_lo", "rb"], ["rb", "gate"], "vss", well=False), left, 0.0)
+    assembly.place(row_block("swbank_drive_p", devices, high, ["range_lo", "rb"], ["rb", "gate"], "vdd", well=True), left, box[1] - BLOCK_GAP)
+    for net, x in columns.items():
+        assembly.strap(net, x)
+
+    for net in units + ["range_lo", "vdd", "vss"]:
+        assembly.label_bus(net)
+    assembly.ring(devices)
+    return assembly
+
+
+# bias mirror bank
+
+def mirror_island(devices, kind, outputs, gate, rail, width):
+    """Outputs in mirrored order, each split into pairs of equal fingers, a dummy at each end."""
+    pairs = MIRROR_SPLIT // 2
+    sequence = []
+    for k in range(pairs):
+        sequence += outputs if k % 2 == 0 else outputs[::-1]
+    gates, strips = finger_plan([(gate, drain) for drain in sequence], rail, dummy=rail)
+    finger = snap(width / MIRROR_SPLIT)
+    name = devices.want(kind, w=f"{snap(finger * len(gates))}u", l=f"{MIRROR_LENGTH}u", ng=len(gates))
+    return Island(name, gates, strips)
+
+
+def filter_cap(assembly, devices, x, bottom, top_net, bottom_net, columns):
+    """A cmim with a Metal5 tab for its bottom plate and a TopMetal1 tab for its top plate,
+    each brought down to Metal3 on the strap column of its net."""
+    cap = devices.get("cmim", w=f"{FILTER_CAP_SIDE}u", l=f"{FILTER_CAP_SIDE}u")
+    plate = extent(shapes(cap, METAL5))
+    dy = bottom - plate[1]
+    assembly.cell.add(gdstk.Reference(cap, (x, dy)))
+    edge = plate[1] + dy
+
+    # bottom plate
+    xb = columns[bottom_net]
+    rect(assembly.cell, METAL5, xb - 0.5, edge - 2.5, xb + 0.5, edge + 0.5)
+    stack(assembly.cell, xb, edge - 2.0, 3, 5)
+    assembly.terminals.append((bottom_net, xb, edge - 2.0))
+
+    # top plate
+    xt = columns[top_net]
+    upper = extent(shapes(cap, TOPMETAL1))[1] + dy
+    rect(assembly.cell, TOPMETAL1, xt - 1.0, edge - 3.4, xt + 1.0, upper + 0.5)
+    rect(assembly.cell, METAL5, xt - 0.5, edge - 3.6, xt + 0.5, edge - 1.0)
+    rect(assembly.cell, TOPVIA1, xt - 0.21, edge - 1.71, xt + 0.21, edge - 1.29)
+    stack(assembly.cell, xt, edge - 3.0, 3, 5)
+    assembly.terminals.append((top_net, xt, edge - 3.0))
+
+
+def biasmir(devices):
+    pmos = mirror_island(devices, "pmos", MIRROR_PMOS_OUTPUTS, "vbp", "vdd", MIRROR_PMOS_WIDTH)
+    nmos = mirror_island(devices, "nmos", MIRROR_NMOS_OUTPUTS, "vbn", "vss", MIRROR_NMOS_WIDTH)
+    devices.make()
+
+    assembly = Assembly("biasmir")
+    upper = row_block("biasmir_p", devices, [pmos], ["vbp", "vdd"], MIRROR_PMOS_OUTPUTS, "vdd", well=True)
+    lower = row_block("biasmir_n", devices, [nmos], ["vbn", "vss"], MIRROR_NMOS_OUTPUTS, "vss", well=False)
+    width = max(upper.box[2] - upper.box[0], lower.box[2] - lower.box[0])
+    box = assembly.place(upper, (width - (upper.box[2] - upper.box[0])) / 2, 0.0)
+    assembly.place(lower, (width - (lower.box[2] - lower.box[0])) / 2, box[1] - BLOCK_GAP)
+
+    # gate line filters above the rows, one strap column under each plate tab
+    span = FILTER_CAP_SIDE + 1.2
+    gap = 2.0
+    left = snap(width / 2 - span - gap / 2)
+    columns = {"vbn": left + 6.0, "vss": left + 10.0, "vdd": left + span + gap + 6.0, "vbp": left + span + gap + 10.0}
+    columns = {net: snap(x) for net, x in columns.items()}
+    bottom = 8.0
+    filter_cap(assembly, devices, left + 0.6, bottom, "vbn", "vss", columns)
+    filter_cap(assembly, devices, left + span + gap + 0.6, bottom, "vdd", "vbp", columns)
+    for net, x in columns.items():
+        assembly.strap(net, x)
+
+    for net in MIRROR_PMOS_OUTPUTS + MIRROR_NMOS_OUTPUTS + ["vbn", "vbp", "vdd", "vss"]:
+        assembly.label_bus(net)
+    assembly.ring(devices)
+    return assembly
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", default=["swbank", "biasmir"])
+    args = parser.parse_args()
+    OUT.mkdir(parents=True, exist_ok=True)
+    for name in args.cells:
+        devices = Devices(OUT / "devices" / name)
+        assembly = {"swbank": swbank, "biasmir": biasmir}[name](devices)
+        library = gdstk.Library(name)
+        library.add(assembly.cell, *assembly.cell.dependencies(True))
+        library.write_gds(str(OUT / f"{name}.gds"))
+        print(f"{name}: {OUT / (name + '.gds')}")
+
+
+if __name__ == "__main__":
+    main()
