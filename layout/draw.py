@@ -31,7 +31,7 @@ DRIVER_LENGTH = 0.13
 MIRROR_LENGTH = 2.0
 MIRROR_PMOS_WIDTH = 8.0
 MIRROR_NMOS_WIDTH = 4.0
-MIRROR_SPLIT = 4
+MIRROR_SPLIT = 1
 MIRROR_PMOS_OUTPUTS = ["ibn_in", "ibn_fb", "ibn_out", "ibn_mid"]
 MIRROR_NMOS_OUTPUTS = ["ibp_in", "ibp_fb", "ibp_out"]
 FILTER_CAP_SIDE = 51.6
@@ -428,16 +428,27 @@ def swbank(devices):
 
 # bias mirror bank
 
-def mirror_island(devices, kind, outputs, gate, rail, width):
-    """Outputs in mirrored order, each split into pairs of equal fingers, a dummy at each end."""
-    pairs = MIRROR_SPLIT // 2
-    sequence = []
-    for k in range(pairs):
-        sequence += outputs if k % 2 == 0 else outputs[::-1]
-    gates, strips = finger_plan([(gate, drain) for drain in sequence], rail, dummy=rail)
+def mirror_islands(devices, kind, outputs, gate, rail, width):
+    """One output a finger, two outputs an island, or with a split each output in pairs
+    of equal fingers in mirrored order; a shorted dummy at each end of the row."""
     finger = snap(width / MIRROR_SPLIT)
-    name = devices.want(kind, w=f"{snap(finger * len(gates))}u", l=f"{MIRROR_LENGTH}u", ng=len(gates))
-    return Island(name, gates, strips)
+
+    def island(gates, strips):
+        name = devices.want(kind, w=f"{snap(finger * len(gates))}u", l=f"{MIRROR_LENGTH}u", ng=len(gates))
+        return Island(name, gates, strips)
+
+    if MIRROR_SPLIT == 1:
+        dummy = island([rail], [rail, rail])
+        body = []
+        for k in range(0, len(outputs), 2):
+            end = (gate, outputs[k + 1]) if k + 1 < len(outputs) else None
+            body.append(island(*finger_plan([], rail, start=(gate, outputs[k]), end=end)))
+        return [dummy, *body, dummy]
+
+    sequence = []
+    for k in range(MIRROR_SPLIT // 2):
+        sequence += outputs if k % 2 == 0 else outputs[::-1]
+    return [island(*finger_plan([(gate, drain) for drain in sequence], rail, dummy=rail))]
 
 
 def filter_cap(assembly, devices, x, bottom, top_net, bottom_net, columns):
@@ -466,26 +477,23 @@ def filter_cap(assembly, devices, x, bottom, top_net, bottom_net, columns):
 
 
 def biasmir(devices):
-    pmos = mirror_island(devices, "pmos", MIRROR_PMOS_OUTPUTS, "vbp", "vdd", MIRROR_PMOS_WIDTH)
-    nmos = mirror_island(devices, "nmos", MIRROR_NMOS_OUTPUTS, "vbn", "vss", MIRROR_NMOS_WIDTH)
+    pmos = mirror_islands(devices, "pmos", MIRROR_PMOS_OUTPUTS, "vbp", "vdd", MIRROR_PMOS_WIDTH)
+    nmos = mirror_islands(devices, "nmos", MIRROR_NMOS_OUTPUTS, "vbn", "vss", MIRROR_NMOS_WIDTH)
     devices.make()
 
     assembly = Assembly("biasmir")
-    upper = row_block("biasmir_p", devices, [pmos], ["vbp", "vdd"], MIRROR_PMOS_OUTPUTS, "vdd", well=True)
-    lower = row_block("biasmir_n", devices, [nmos], ["vbn", "vss"], MIRROR_NMOS_OUTPUTS, "vss", well=False)
-    width = max(upper.box[2] - upper.box[0], lower.box[2] - lower.box[0])
-    box = assembly.place(upper, (width - (upper.box[2] - upper.box[0])) / 2, 0.0)
-    assembly.place(lower, (width - (lower.box[2] - lower.box[0])) / 2, box[1] - BLOCK_GAP)
-
-    # gate line filters above the rows, one strap column under each plate tab
     span = FILTER_CAP_SIDE + 1.2
-    gap = 2.0
-    left = snap(width / 2 - span - gap / 2)
-    columns = {"vbn": left + 6.0, "vss": left + 10.0, "vdd": left + span + gap + 6.0, "vbp": left + span + gap + 10.0}
+    right_cap = span + 2.0
+
+    # NMOS row under the vbn filter, PMOS row under the vbp filter, straps between
+    lower = row_block("biasmir_n", devices, nmos, ["vbn", "vss"], MIRROR_NMOS_OUTPUTS, "vss", well=False)
+    upper = row_block("biasmir_p", devices, pmos, ["vbp", "vdd"], MIRROR_PMOS_OUTPUTS, "vdd", well=True)
+    box_n = assembly.place(lower, span - 8.0 - (lower.box[2] - lower.box[0]), -5.0)
+    box_p = assembly.place(upper, right_cap + 8.0, -5.0)
+    columns = {"vbn": box_n[2] + 2.0, "vss": box_n[2] + 5.0, "vdd": box_p[0] - 5.0, "vbp": box_p[0] - 2.0}
     columns = {net: snap(x) for net, x in columns.items()}
-    bottom = 8.0
-    filter_cap(assembly, devices, left + 0.6, bottom, "vbn", "vss", columns)
-    filter_cap(assembly, devices, left + span + gap + 0.6, bottom, "vdd", "vbp", columns)
+    filter_cap(assembly, devices, 0.6, 0.0, "vbn", "vss", columns)
+    filter_cap(assembly, devices, right_cap + 0.6, 0.0, "vdd", "vbp", columns)
     for net, x in columns.items():
         assembly.strap(net, x)
 
