@@ -1,10 +1,12 @@
-# DOGIF: sizing tables, benches at typical, tests and sign-off
+# DOGIF: sizing tables, layout, benches at typical, tests and sign-off
 
 PYTHON ?= python3
 CONFIG := signoff/dogif.toml
 TYPICAL := ac hd3 noise power loop midloop startup tone
 
-.PHONY: all setup sizing typical test signoff clean
+CELLS := swbank biasmir
+
+.PHONY: all setup sizing layout rules pictures typical test signoff clean
 
 all: typical
 
@@ -17,6 +19,19 @@ build/.setup: requirements.txt
 
 sizing: setup
 	$(PYTHON) sizing/gmid.py
+
+layout: setup
+	$(PYTHON) layout/draw.py $(CELLS)
+
+# Measures the files that make layout last wrote.
+rules: setup
+	$(PYTHON) layout/rules.py $(CELLS:%=build/layout/%.gds)
+
+# The pictures under doc/ are committed; remake them after a layout change.
+pictures: layout
+	@for cell in $(CELLS); do \
+	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png -r layout/picture.py || exit 1; \
+	done
 
 typical: setup
 	@for bench in $(TYPICAL); do \

@@ -17,7 +17,7 @@ view.max_hier()
 view.zoom_fit()
 
 # hide marker and text layers that clutter a small picture
-hidden = {(63, 0), (51, 0), (40, 0)}
+hidden = {(63, 0), (51, 0), (40, 0), (129, 0)}
 iterator = view.begin_layers()
 while not iterator.at_end():
     node = iterator.current()
@@ -25,6 +25,7 @@ while not iterator.at_end():
         node.visible = False
     iterator.next()
 
-box = view.box()
-height = max(1, int(pixels * box.height() / max(box.width(), 1e-9)))
+box = view.active_cellview().layout().top_cell().dbbox()
+height = max(1, int(pixels * box.height() / box.width()))
+view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
 view.save_image(png, pixels, height)
