@@ -194,3 +194,74 @@ Margin with the conveyors on vmid
    The conveyors' vmid gates on the output cut the margin to 54 degrees. A
    nulling resistor several times the output stage's 1/gm adds lead near the
    crossing and gives 66 to 70 degrees over the corners.
+
+Layout
+------
+
+``layout/draw.py`` draws ``swbank`` and ``biasmir`` from the kit's own device
+cells (nmos, pmos, cmim, ptap1, ntap1), which KLayout makes one after another,
+and gdstk places them and draws the wiring. Each row is a set of multi-finger
+device cells whose strips and gates are wired finger by finger. Gate contacts
+rise to Metal2 buses above the row, source and drain strips drop to Metal2
+buses below it, and the lowest bus lies over the row's tie bar. Metal3 straps
+join the buses of one net, and a substrate ring surrounds the cell. In the
+switch bank the pairs of fingers of the eight units are spread evenly along
+the row, and a unit's odd finger sits at an island end. Figures here come from
+``signoff run signoff/CELL.toml --only drc,lvs,pex`` unless a note names
+another run.
+
+Mirror fingers narrower than the generator's
+   The first mirror drew each output as four fingers of a quarter width, in a
+   common-centroid row. ``biasgen_start`` at tt on the extracted mirror read
+   4.99 uA on the mid-rail line and 4.35 uA on the output conveyor's sinking
+   line, against 4.61 and 5.28 uA on the schematic. The reference devices are
+   in ``biasgen``, which stays a schematic with single fingers of the full
+   width, and the kit's model gives a narrow finger another threshold. A probe
+   deck (ngspice ``op`` at tt, a 5 uA diode copied at 0.6 V) gave 5.54, 4.86
+   and 4.56 uA for a 4 um NMOS copy as 1, 2 and 4 fingers, and 5.02, 5.19 and
+   5.44 uA for an 8 um PMOS copy. Each output is now one finger of the
+   reference's width, two outputs share an island around their rail strip, and
+   a shorted dummy closes each row. ``biasgen_start`` then reads 4.61 and
+   5.28 uA, as on the schematic. A common-centroid mirror needs the reference
+   devices split into the same fingers as the outputs, in the schematics of
+   both cells, and ``MIRROR_SPLIT`` in the script then draws it.
+
+Driver gates left open
+   The first switch bank failed LVS with two more NMOS and one more PMOS than
+   the schematic. In the drivers ``rb`` is a gate net and a drain net of the
+   same row, and the script kept one bus a net, so the gate bus of ``rb`` was
+   never drawn and the second inverter's fingers had floating gates. Buses are
+   now kept by side and net.
+
+Tie vias on top of strip vias
+   DRC found V1.a at the ends of the switch row's tie bar, where a tie via
+   overlapped the Via1 of a source strip and the two made one cut that was not
+   square. The tie gets its own vias only 0.45 um clear of a strip's.
+
+Bus extensions beside the drivers
+   A trial of the switch bank with 75-finger fixed units and 17-finger switched
+   units in two rows, in a copy of the project with those sizes in the
+   schematic, failed M2.b and M2.e. The straps of the unit nets stood
+   right of the rows, beyond the drivers' straps, so the rows' bus extensions
+   ran beside the drivers' own buses. The unit straps now stand left of the
+   rows.
+
+Results
+   The table gives each cell's figures from the runs named above, on the
+   sizes in ``circuit/`` at the time.
+
+   ========== ========== ========= ========== ===========
+   Cell       DRC errors LVS       Wiring fF  Area um2
+   ========== ========== ========= ========== ===========
+   swbank     0          match     125.6      1244.9
+   biasmir    0          match     78.5       8619.6
+   ========== ========== ========= ========== ===========
+
+   ``layout/rules.py`` reads the worst N+ to tie distance as 4.05 um in
+   ``swbank`` and 6.71 um in ``biasmir`` (LU.b allows 20 um), and no wide line
+   closer to its neighbour than the kit's wide-line space. ``swbank_switch``
+   at ff_hot on the extracted bank gives 0.222 uS off conductance and 42.4 fF
+   off plate capacitance for three units, against 0.222 uS and 11.4 fF on the
+   schematic, because every unit's bus runs the length of the interleaved row.
+   In the filter (``ac`` at tt with both cells extracted) the range ratio reads
+   3.767 against 3.780 on the schematic.

@@ -31,6 +31,9 @@ DRIVER_LENGTH = 0.13
 MIRROR_LENGTH = 2.0
 MIRROR_PMOS_WIDTH = 8.0
 MIRROR_NMOS_WIDTH = 4.0
+# Fingers per output. The generator's reference devices are single fingers of the
+# output's width, and narrower fingers copy a different current (a quarter-width
+# NMOS finger gave 18% less), so split only when the references are split alike.
 MIRROR_SPLIT = 1
 MIRROR_PMOS_OUTPUTS = ["ibn_in", "ibn_fb", "ibn_out", "ibn_mid"]
 MIRROR_NMOS_OUTPUTS = ["ibp_in", "ibp_fb", "ibp_out"]
@@ -129,6 +132,8 @@ class Devices:
             out = self.folder / f"{name}.gds"
             out.unlink(missing_ok=True)
             jobs.append({**request, "name": name, "out": str(out)})
+        if not jobs:
+            return
         with tempfile.NamedTemporaryFile("w", suffix=".json", delete=False) as handle:
             json.dump(jobs, handle)
         env = {**os.environ, "KLAYOUT_PATH": str(KIT)}
@@ -224,6 +229,8 @@ def row_block(name, devices, islands, gate_buses, strip_buses, bulk, well):
     left = min(offset + extent(shapes(device, ACTIV))[0] for _, device, offset in placed)
     right = max(offset + extent(shapes(device, ACTIV))[2] for _, device, offset in placed)
 
+    # The gate contacts sit 0.4 um above the diffusion, so their Metal1 clears the
+    # corners of the strips' Metal1 by the 0.18 um space.
     pad_y = snap(top + 0.4)
     gate_y = {net: snap(pad_y + 0.8 + BUS_PITCH * k) for k, net in enumerate(gate_buses)}
     strip_y = {net: snap(-0.7 - BUS_PITCH * k) for k, net in enumerate(strip_buses)}
@@ -265,6 +272,8 @@ def row_block(name, devices, islands, gate_buses, strip_buses, bulk, well):
     tie_x = left - 0.5
     tie_y = strip_y[bulk] - (tie_box[3] - tie_box[1]) / 2
     cell.add(gdstk.Reference(tie, (tie_x, tie_y)))
+    # Two overlapping Via1 make one cut that is no longer square, so the tie gets its
+    # own vias only clear of the strips'.
     taken = [x for xs in reach.values() for x in xs]
     for xc in (tie_x + 0.5, tie_x + tie_length - 0.5):
         if all(abs(xc - x) > 0.45 for x in taken):
@@ -365,7 +374,7 @@ SWITCH_UNITS = [("c1f", "vdd", FIXED_FINGERS), ("c2f", "vdd", FIXED_FINGERS),
 
 
 def interleave(units):
-    """Pairs of every unit spread evenly along one sequence, mirrored about its middle."""
+    """Pairs of every unit spread evenly along one sequence, the units' order reversed in its second half."""
     tokens = []
     for index, (drain, gate, fingers) in enumerate(units):
         pairs = fingers // 2
@@ -411,10 +420,11 @@ def swbank(devices):
         box = assembly.place(row_block(f"swbank_row{k}", devices, row, ["vdd", "gate"], units, "vss", well=False), 0.0, top)
         top, right = box[1] - BLOCK_GAP, max(right, box[2])
 
-    # drivers right of the straps
-    nets = ["vss", "vdd", "gate", "rb", "range_lo"] + (units if len(rows) > 1 else [])
-    columns = {net: snap(right + 1.0 + STRAP_PITCH * k) for k, net in enumerate(nets)}
+    # shared straps right of the rows, then the drivers; unit straps left of the rows
+    columns = {net: snap(right + 1.0 + STRAP_PITCH * k) for k, net in enumerate(["vss", "vdd", "gate", "rb", "range_lo"])}
     left = max(columns.values()) + 1.0
+    if len(rows) > 1:
+        columns |= {net: snap(-1.0 - STRAP_PITCH * k) for k, net in enumerate(units)}
     box = assembly.place(row_block("swbank_drive_n", devices, low, ["range_lo", "rb"], ["rb", "gate"], "vss", well=False), left, 0.0)
     assembly.place(row_block("swbank_drive_p", devices, high, ["range_lo", "rb"], ["rb", "gate"], "vdd", well=True), left, box[1] - BLOCK_GAP)
     for net, x in columns.items():

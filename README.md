@@ -76,6 +76,21 @@ make test       # installs the Python packages, then runs the measurement tests
 
 `make signoff` runs `signoff run signoff/dogif.toml`, every bench at every corner with the mismatch samples, and `.ci/run` does all of it as CI does. The last line of a sign-off run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
+## Layout
+
+The switch bank and the bias mirror bank are drawn by `layout/draw.py` from the kit's own device cells, which KLayout makes, and gdstk places them and draws the wiring. `make layout` writes `build/layout/swbank.gds` and `build/layout/biasmir.gds`, and no GDS is kept in the tree. Each drawn cell has its own configuration (`signoff/swbank.toml`, `signoff/biasmir.toml`) for DRC, LVS, extraction and one row on the cell alone, and `signoff/dogif.toml` simulates their extracted netlists in every filter bench. The conveyor is not drawn yet.
+
+| Cell | DRC errors | LVS | Wiring | Area |
+|---|---|---|---|---|
+| `swbank` | 0 | match | 125.6 fF | 1244.9 um2 |
+| `biasmir` | 0 | match | 78.5 fF | 8619.6 um2 |
+
+These are from `signoff run signoff/CELL.toml --only drc,lvs,pex`. `make rules` measures the kit's latch-up tie distance (LU.b) and the space beside wide metal on both files with the project's own `layout/rules.py`, and `make pictures` redraws `doc/swbank.png` and `doc/biasmir.png`. With both cells extracted, `ac` at tt gives 7.35 MHz, Q 4.53, +0.84 dB in the high range and 1.95 MHz, Q 4.58, -1.00 dB in the low range, and a range ratio of 3.767 against 3.780 on the schematic, because the off units' plates carry their buses along the whole interleaved row.
+
+![switch bank](doc/swbank.png)
+
+![bias mirror bank](doc/biasmir.png)
+
 ## Files
 
 | Folder | Contents |
@@ -84,6 +99,7 @@ make test       # installs the Python packages, then runs the measurement tests
 | `bench/` | ngspice decks, one a bench, and the shared fixture |
 | `measure/` | the benches' post-scripts |
 | `sizing/` | gm/ID table sweep of the kit's sg13_lv devices, written to `build/sizing` |
+| `layout/` | the drawing script, its KLayout helpers for device cells and pictures, and the rule measurement |
 | `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
 | `tests/` | tests of the measurements, and their own cases |
 | `doc/` | design review and design notes |
