@@ -1,6 +1,4 @@
-# Writes SG13_dev device cells to GDS, one after another, for draw.py.
-# Run as: klayout -zz -rd jobs=FILE -r layout/pcell.py, where FILE lists
-# [{"device": "nmos", "params": {...}, "name": "...", "out": "..."}].
+# SG13_dev device cells to GDS, one after another (klayout -zz -rd jobs=FILE -r layout/pcell.py)
 import json
 import sys
 

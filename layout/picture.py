@@ -1,5 +1,4 @@
-# Draws a GDS file to a PNG with the kit's layer colours.
-# Run as: klayout -zz -rd gds=FILE -rd png=FILE [-rd width=PIXELS] -r layout/picture.py
+# A GDS file as a PNG in the kit's colours (klayout -zz -rd gds=FILE -rd png=FILE -r layout/picture.py)
 import os
 
 import pya
