@@ -6,16 +6,16 @@
 XCn vbn vss cap_cmim w=51.6u l=51.6u
 XCp vdd vbp cap_cmim w=51.6u l=51.6u
 
-* PMOS outputs, one generator PMOS unit each, sourcing into the cells' NMOS diodes
-XPin  ibn_in  vbp vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPfb  ibn_fb  vbp vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPout ibn_out vbp vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPmid ibn_mid vbp vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* PMOS outputs, sourcing into the cells' NMOS diodes
+XPin  ibn_in  vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ generator's P3 unit
+XPfb  ibn_fb  vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ generator's P3 unit
+XPout ibn_out vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ generator's P3 unit
+XPmid ibn_mid vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ generator's P3 unit
 
-* NMOS outputs, one generator NMOS unit each, sinking from the cells' PMOS diodes
-XNin  ibp_in  vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNfb  ibp_fb  vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNout ibp_out vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* NMOS outputs, sinking from the cells' PMOS diodes
+XNin  ibp_in  vbn vss vss sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ generator's N5 unit
+XNfb  ibp_fb  vbn vss vss sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ generator's N5 unit
+XNout ibp_out vbn vss vss sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ generator's N5 unit
 
 * wire load estimates, gate lines along the bank
 Cw_vbn vbn vss 10f
