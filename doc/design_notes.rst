@@ -69,11 +69,26 @@ Output conveyor's Z current includes its capacitive X current
    (``gain_hi`` +3.16 dB at ss_cold).
 
 High-range Q and gain at ss_cold
-   At ss_cold the high range reads Q 6.03 and +3.16 dB while the low range
-   reads 4.98 and -0.31 dB. The bias generator gives 2.9 uA at ss_cold and
-   6.9 uA at ff_hot against 5 uA at tt, and the conveyor block benches use an
+   At ss_cold the high range read Q 6.03 and +3.16 dB while the low range
+   read 4.98 and -0.31 dB. The first bias generator gave 2.9 uA at ss_cold and
+   6.9 uA at ff_hot against 4.6 uA at tt, and the conveyor block benches use an
    ideal 5 uA, so they did not show that the conveyors' lag is largest at
-   ss_cold. Still open, and listed in ``signoff/pending``.
+   ss_cold. The generator now stays within 0.71 to 1.33 times its tt value
+   (see Bias generator), and the case is part of the next note.
+
+Switch lead no longer cancels the conveyors' lag
+   The range switches were resized so that no unit's lead exceeds 0.015 rad
+   at the f0 of the range in which it conducts (see Range switch bank). The
+   134 Ohm switches had cancelled about 0.054 rad of the present conveyors'
+   lag per integrator. With the new switches and generator, ``ac`` reads the
+   high range at Q 6.31 and +3.70 dB at tt, and at Q 6.35 to 7.21 and +3.72 to
+   +4.85 dB at the other four corners, against Q 4.52 and +0.83 dB at tt
+   before. The low range holds (Q 4.57 to 4.90, -0.96 to -0.46 dB) and the
+   ratio reads 3.77 to 3.78. Q now spreads by 0.9 over the corners, where the
+   first schematic went from 4.52 at tt to 6.03 at ss_cold. The fix is a
+   conveyor with less lag of its own, and the rows stay open in
+   ``signoff/pending`` until it lands. ``startup`` and ``tone`` follow the
+   high-range gain (+4.0 to +5.1 dB at the five corners).
 
 Conveyor
 --------
@@ -121,7 +136,8 @@ Current bleed past the load
 Output conveyor margin at ff_cold
    The output conveyor's margin fell to 53.5 degrees at ff_cold. A Miller
    capacitor of 0.44 pF with 4.2 kOhm brought it back to 58 degrees, and a
-   longer zero resistor made it worse.
+   longer zero resistor made it worse. With the weak-inversion generator
+   (4.51 uA at ff_cold, 4.33 uA before) ``loop`` reads 56.7 degrees there.
 
 Linearity lost at the corners with the noise redesign
    The whole sign-off run after the noise redesign read the filter's HD3 at
@@ -129,7 +145,10 @@ Linearity lost at the corners with the noise redesign
    ff_hot as -44.8 dBc against the project's own -50, and ``iccii_x_gain`` at
    ff_hot as -0.9697 against -0.97. The lower driver quiescent current and the
    2.9 uA bias at ss_cold are the likely causes, but neither was checked on
-   its own. Still open, and listed in ``signoff/pending``.
+   its own. With the weak-inversion generator (3.59 uA at ss_cold) and the
+   resized switches, ``hd3`` reads -44.8 dBc at ss_cold, and the block bench
+   rows, whose bias is still an ideal 5 uA, are unchanged. Still open, and
+   listed in ``signoff/pending``.
 
 Operating point of the loop bench at ss_cold
    After a 1% width change ``loop`` failed its operating point at ss_cold,
@@ -194,3 +213,234 @@ Margin with the conveyors on vmid
    The conveyors' vmid gates on the output cut the margin to 54 degrees. A
    nulling resistor several times the output stage's 1/gm adds lead near the
    crossing and gives 66 to 70 degrees over the corners.
+
+Bias generator
+--------------
+
+The generator is a beta multiplier whose NMOS pair, 1 : 14 at W/L 80 and
+L 2 um, runs in weak inversion (gm/ID 30 /V at tt), over six rppd units of the
+filter's R1. The voltage across the string is then a fixed multiple of Ut,
+2.90 Ut at tt and at ss_cold, so the current follows T/R of the filter's own
+resistors. A cascode on N2, biased from a replica of N1, holds N2's drain
+within 20 mV of N1's. The figures below are from ``biasgen_start`` (the
+current into the buffer's diode after a 10 us ramp, schematic), and the
+crossings from ``signoff sim crossings/crossings.toml biasgen_start``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current
+     - Times tt
+     - T/R of rppd, times tt
+     - Settling after a 10 us ramp
+   * - tt
+     - 5.05 uA
+     - 1.000
+     - 1.000
+     - 5.9 us
+   * - ss_cold
+     - 3.59 uA
+     - 0.710
+     - 0.714
+     - 7.7 us
+   * - ss_hot
+     - 5.32 uA
+     - 1.052
+     - 1.077
+     - 7.2 us
+   * - ff_cold
+     - 4.51 uA
+     - 0.892
+     - 0.867
+     - 4.7 us
+   * - ff_hot
+     - 6.71 uA
+     - 1.328
+     - 1.310
+     - 8.1 us
+   * - ss_cold_hv
+     - 3.63 uA
+     - 0.718
+     -
+     - 6.3 us
+   * - ff_hot_lv
+     - 6.56 uA
+     - 1.299
+     -
+     - 8.4 us
+   * - ff_wcs_cold
+     - 3.70 uA
+     - 0.732
+     -
+     - 4.4 us
+   * - ff_wcs_hot
+     - 5.51 uA
+     - 1.091
+     -
+     - 8.3 us
+   * - ss_bcs_cold
+     - 4.37 uA
+     - 0.865
+     -
+     - 6.8 us
+   * - ss_bcs_hot
+     - 6.50 uA
+     - 1.286
+     -
+     - 7.4 us
+
+Note that T/R alone gives only 0.714 at ss_cold, so the ratio's margin to
+0.7 there cannot grow beyond about 2% while the current tracks the filter's
+resistors. The 1 ms ramp ends at the same currents at every corner.
+
+Ratio at ss_cold held down by moderate inversion
+   The first generator gave 2.84 uA at ss_cold against 4.61 uA at tt, 0.62
+   times, where T/R gives 0.71. A probe deck printing the generator's
+   operating point put its pair (W/L 2) at gm/ID 13.9 /V at tt and 20 at
+   ss_cold, in moderate inversion, and the string's voltage fell from 3.06 Ut
+   at tt to 2.67 Ut at ss_cold, which is the whole shortfall. The PMOS
+   mirror's own error was 1.5% at every corner, and the start-up device
+   leaked under 1 nA into vbp except 13 nA at ff_hot, so neither moved the
+   ratio. The pair is now in weak inversion as above.
+
+Pair drain voltages
+   With N2's drain at vbp, 0.2 to 0.6 V above N1's, the lv NMOS's drain
+   sensitivity (about 10% a volt even at L 8 to 16 um, in a probe deck of
+   single devices) left a weak-inversion pair at 0.668 at ss_cold (probe deck
+   of the generator with the kit's rppd). A cascode biased from vbn moved the
+   error rather than removing it (0.663, N2's drain 0.12 V below N1's at
+   ss_cold). The replica cascode holds the two drains together at every
+   corner and gave 0.695 at W/L 20. W/L 40 and a PMOS unit at L 4 um gave
+   0.705, and W/L 80 with 14 units gives the 0.710 above.
+
+Start-up sense on the pair's gate
+   In the first weak-inversion version the start-up sense device sat on the
+   pair's gate, at 0.1 to 0.3 V, and could not sink the 0.5 uA trickle. The
+   kick node stayed high and the pull-down drew current from vbp, so N1
+   carried 63% more than N2 (probe deck at tt). The sense device now sits on
+   vbn, the strongly inverted NMOS reference.
+
+NMOS lines above the PMOS lines
+   With an NMOS reference of 2/4 um (Vgs 0.42 to 0.50 V) the NMOS outputs,
+   whose drains sit a PMOS diode below vdd, ran up to 8% above the PMOS outputs
+   at ff_cold (probe deck of the generator with both kinds of load). The
+   reference and the NMOS outputs are now 2/16 um, whose Vgs of 0.6 to 0.78 V
+   is nearer the outputs' drain voltage, and the two kinds of line agree
+   within 3.2% at every corner (``biasmir_match``, ss_hot worst).
+
+Bias mirror bank
+----------------
+
+The bank copies the generator's own units, one device a line: four PMOS
+outputs of 16/4 um (four fingers) that source the conveyors' and the buffer's
+NMOS bias diodes, and three NMOS outputs of 2/16 um that sink the conveyors'
+PMOS diodes. ``biasmir_match`` feeds it from the real generator, loads every
+line with a conveyor's bias diode, and prints each line and the worst
+deviation from the mean of all seven. The worst is 0.41% at tt, 0.74% at
+ss_cold, 1.83% at ss_hot, 0.88% at ff_cold and 0.39% at ff_hot, and 0.31 to
+1.29% over 20 mismatch samples at tt (schematic). The own row holds every line
+within 3% of the mean, which moves a conveyor's gm, and so its lag, by 3% at
+most.
+
+``biasmir_match`` includes ``circuit/biasgen.spice`` itself. In a
+configuration that lists ``biasgen`` as a cell, signoff drops that include and
+supplies the listed cell. In a configuration that lists ``biasmir`` alone,
+the include stays in the deck and the generator is simulated from its
+schematic, with its estimated wire loads (tried with a configuration of kind
+analog that listed only ``biasmir``, run by ``signoff sim`` at tt).
+
+Range switch bank
+-----------------
+
+Each capacitor's always-on unit is 75 fingers of 0.5 um and each switched
+unit 17 fingers, all at L 0.13 um. The always-on unit carries the high range
+alone, and its lead is Ron/R1 at the high-range f0. A switched unit conducts
+only in the low range, where its lead is Ron/(4 R1). ``swbank_switch``
+measures Ron of every unit and one R1 unit at the corner, and prints both
+leads. Figures are from ``swbank_switch`` (schematic) and from the same
+bench in the crossings configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Always-on Ron
+     - Lead, high range
+     - Switched Ron
+     - Lead, low range
+     - Off, 3 units at 0 V
+     - Gate delay
+   * - tt
+     - 19.7 Ohm
+     - 0.0079 rad
+     - 86.9 Ohm
+     - 0.0087 rad
+     - 0.005 uS, 17.2 fF
+     - 0.44 ns
+   * - ss_cold
+     - 24.7 Ohm
+     - 0.0091 rad
+     - 108.9 Ohm
+     - 0.0100 rad
+     - 0.0001 uS, 17.3 fF
+     - 0.64 ns
+   * - ss_hot
+     - 28.6 Ohm
+     - 0.0104 rad
+     - 126.0 Ohm
+     - 0.0114 rad
+     - 0.005 uS, 17.6 fF
+     - 0.61 ns
+   * - ff_cold
+     - 15.2 Ohm
+     - 0.0068 rad
+     - 66.8 Ohm
+     - 0.0075 rad
+     - 0.001 uS, 17.1 fF
+     - 0.33 ns
+   * - ff_hot
+     - 19.2 Ohm
+     - 0.0085 rad
+     - 84.7 Ohm
+     - 0.0093 rad
+     - 0.343 uS, 17.2 fF
+     - 0.33 ns
+   * - ss_bcs_hot
+     - 28.6 Ohm
+     - 0.0126 rad
+     - 126.0 Ohm
+     - 0.0139 rad
+     - 0.005 uS, 17.6 fF
+     - 0.61 ns
+   * - ff_hot_lv
+     - 24.3 Ohm
+     - 0.0107 rad
+     - 107.3 Ohm
+     - 0.0118 rad
+     - 0.343 uS, 17.2 fF
+     - 0.43 ns
+
+The other four crossings (ss_cold_hv, ff_wcs_cold, ff_wcs_hot, ss_bcs_cold)
+lie inside these figures, with both leads at most 0.0122 rad.
+
+Switched units at the ss_bcs_hot crossing
+   With 15 fingers the switched units met every row at the five corners
+   (low-range lead 0.0129 rad at ss_hot), but the crossings run read
+   0.0157 rad at ss_bcs_hot, where slow transistors at 85 C meet the low
+   resistors. 17 fingers give 0.0139 rad there and 0.34 uS off at ff_hot.
+
+Off units with the plate away from 0 V
+   An off switch conducts like a diode to a plate below ground. At ff_hot the
+   three off units of one capacitor read 0.34 uS with the plate at 0 V,
+   16.2 uS at -0.14 V and 0.031 uS at +0.14 V (``goff_us``, ``goff_neg_us``
+   and ``goff_pos_us`` of ``swbank_switch``). With the signal on the plate
+   the diode rectifies. A probe deck at ff_hot drove each of the three plates
+   with 137 mV at 8 MHz through 8 pF: the plates took 1.21 uS from the
+   signal in the first 2.5 us, while they still sat near 0 V, then charged
+   themselves to +66 mV and took 0.24 uS after 80 us. So a full-scale tone
+   that starts with the plates at rest sees more than the 1 uS budget for
+   some tens of microseconds at ff_hot, which the row at 0 V does not show.
+   Fewer fingers would leak less but miss the lead at ss_bcs_hot, and a longer
+   L leaks more in this kit (a probe deck at ff_hot read 67, 103 and 244 nS
+   for ten fingers at L 0.13, 0.15 and 0.2 um).

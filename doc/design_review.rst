@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading it against the
 requirements and by ideal-element and behavioural models in numpy. No transistor
 circuit was simulated in the review. A second reading of the plan later added
-three cases (S1 to S3). The table keeps each failing case, what was changed, and
-the test or run that now covers it, and whether it is met on the schematic or
-listed in ``signoff/pending``.
+three cases (S1 to S3), and the review of the first schematic added T6 and
+T11 on the bias generator and the range switches. The table keeps each
+failing case, what was changed, and the test or run that now covers it, and
+whether it is met on the schematic or listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +34,10 @@ listed in ``signoff/pending``.
      - No capacitor on X. The lead is the on-resistance of each unit's ground
        switch, equal for every unit, so it scales with frequency in both
        ranges.
-     - ``ac`` and ``loop`` at every corner (rows ``q_hi`` and ``pm_*`` met on
-       the schematic).
+     - ``ac`` and ``loop`` at every corner. Rows ``pm_*`` met on the
+       schematic. Row ``q_hi`` is missed at every corner (6.31 to 7.21) since
+       the switches were resized under T11, because the present conveyor's lag
+       is no longer cancelled (listed in ``signoff/pending``).
    * - R3
      - An input pair that compares Y or X with vmid sees 124 to 137 mV and
        compresses. Models gave HD3 of -20 to -33 dBc and a sustained
@@ -71,7 +74,11 @@ listed in ``signoff/pending``.
        ff_hot.
      - ``ac`` prints the plate voltage and off conductance (own rows
        ``off_g_c1`` and ``off_g_c2``). Block bench ``swbank_switch`` (own
-       rows ``sw_goff`` at ff_hot and ``sw_coff``). All met.
+       rows ``sw_goff`` at ff_hot and ``sw_coff``). All met (0.34 uS and
+       17.6 fF at worst). With the plate at -0.14 V the same units read
+       16.2 uS at ff_hot, and a full-scale tone takes about 1.2 uS until the
+       plates have charged themselves positive (design notes, Range switch
+       bank).
    * - R7
      - With the filter closed, the follower's return ratio crosses unity at
        the filter's own resonance, so the margin reads -13 or 347 degrees.
@@ -106,6 +113,25 @@ listed in ``signoff/pending``.
        load on vmid was read as +350 to +440 Ohm by a throwaway deck on the
        core with the ideal stand-in conveyors (a model, not the schematic),
        not the plan's negative value, so the limit stands as a budget.
+   * - T6
+     - The block benches bias the conveyor with an ideal 5 uA, while the
+       first generator gave 2.84 uA at ss_cold and 6.90 uA at ff_hot.
+     - serious
+     - A weak-inversion generator that follows T/R of rppd, within 0.7 to 1.5
+       times its tt value at every corner.
+     - ``biasgen_start`` at every corner (own rows ``bias_start_fast`` and
+       ``bias_start_slow``, 0.710 to 1.328 times the 5.05 uA at tt, met) and
+       at the six crossings (0.718 to 1.299). The conveyor's block benches
+       still use an ideal 5 uA.
+   * - T11
+     - A lead of 0.015 rad for every unit needs 44 to 54 fingers a switch,
+       and the off units then leak about 1 uS at ff_hot.
+     - serious
+     - Each unit's lead is budgeted at the f0 of the range in which it
+       conducts. The always-on unit is 75 fingers, the switched units 17.
+     - ``swbank_switch`` at every corner (own rows ``sw_lead_hi`` and
+       ``sw_lead_lo``, at most 0.0104 and 0.0114 rad, met) and at the six
+       crossings (at most 0.0126 and 0.0139 rad).
    * - S1
      - The f0, ratio and Q rows are judged on schematics. Wiring on the X
        driver and Z copy gates can add 0.02 rad of lag and take Q from 5.9 to

@@ -21,7 +21,7 @@ The filter is the grounded-R, grounded-C bandpass of three inverting second-gene
    range_lo high switches in three units of each, for 32 pF and 2 MHz.
 ```
 
-Iout/Iin = (s/C2R4) / (s^2 + s/C2R3 + 1/C1C2R1R2), the paper's equation 5. The input goes to n2, where the mixer's capacitance only adds to C2. The on-resistance of each capacitor's ground switch gives a lead that cancels the conveyors' lag in both ranges, because both scale with frequency. A beta multiplier and a mirror bank bias the conveyors, and a two-stage Miller buffer makes `vmid` from the system's `vref`.
+Iout/Iin = (s/C2R4) / (s^2 + s/C2R3 + 1/C1C2R1R2), the paper's equation 5. The input goes to n2, where the mixer's capacitance only adds to C2. Every capacitor unit has its own ground switch, whose lead stays within 0.015 rad at the centre of the range in which it conducts, so Q rests on the conveyors' own lag being small. A weak-inversion beta multiplier, whose current follows T/R of the filter's own rppd, and a matched mirror bank bias the conveyors, and a two-stage Miller buffer makes `vmid` from the system's `vref`.
 
 ## Ports
 
@@ -40,24 +40,27 @@ Schematic with estimated wire loads and junction areas, tt, 1.2 V, 27 C. Each ro
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
 | High-range centre frequency | 7.38 MHz | 5.6 to 10.4 MHz | `ac` |
-| High-range Q | 4.52 | 3.75 to 6.25 | `ac` |
-| High-range centre gain | +0.83 dB | -2 to +2 dB | `ac` |
+| High-range Q | 6.31 | 3.75 to 6.25, missed | `ac` |
+| High-range centre gain | +3.70 dB | -2 to +2 dB, missed | `ac` |
 | Low-range centre frequency | 1.95 MHz | | `ac` |
-| Low-range Q | 4.58 | | `ac` |
-| Low-range centre gain | -1.00 dB | -2 to +2 dB | `ac` |
+| Low-range Q | 4.73 | | `ac` |
+| Low-range centre gain | -0.72 dB | -2 to +2 dB | `ac` |
 | Range ratio | 3.78 | 3.68 to 4.32 | `ac` |
-| Worst pass error at f0, both ranges, range switched in the run | 1.05 dB | at most 2 dB | `tone` |
-| High-range gain at f0 after a supply ramp | +1.05 dB | -2 to +2 dB | `startup` |
-| HD3 at 10 uA peak at f0, high range | -61.5 dBc | at most -40 dBc | `hd3` |
-| Input-referred noise at f0, high range | 23.7 pA/rtHz | at most 15 pA/rtHz, missed | `noise` |
-| Supply power | 1.23 mW | at most 1.8 mW | `power` |
-| Conveyor phase margins (input, feedback, output) | 86.2, 84.0, 65.9 deg | at least 55 deg | `loop` |
-| Mid-rail buffer phase margin | 70.7 deg | at least 55 deg | `midloop` |
-| vmid impedance at 8 MHz with the filter on it | 15.3 Ohm | at most 30 Ohm (own) | `midloop` |
+| Worst pass error at f0, both ranges, range switched in the run | 4.21 dB | at most 2 dB, missed | `tone` |
+| High-range gain at f0 after a supply ramp | +4.21 dB | -2 to +2 dB, missed | `startup` |
+| HD3 at 10 uA peak at f0, high range | -57.9 dBc | at most -40 dBc | `hd3` |
+| Input-referred noise at f0, high range | 22.7 pA/rtHz | at most 15 pA/rtHz, missed | `noise` |
+| Supply power | 1.28 mW | at most 1.8 mW | `power` |
+| Conveyor phase margins (input, feedback, output) | 85.5, 84.5, 64.2 deg | at least 55 deg | `loop` |
+| Mid-rail buffer phase margin | 72.3 deg | at least 55 deg | `midloop` |
+| vmid impedance at 8 MHz with the filter on it | 13.5 Ohm | at most 30 Ohm (own) | `midloop` |
+| Bias line current | 5.05 uA | 3.54 to 7.58 uA at every corner (own) | `biasgen_start` |
 
-With the mixer and the next stage returned through the 10 kOhm vref source instead of the stiff bench node (`--at return_through_vref=1`), `ac` gives 7.49 and 1.98 MHz, Q 4.33 and 4.38, and +0.21 and -1.13 dB. The stiff return is the bench's default, because the system's mid-rail is not the IP's to load.
+The high range misses its Q and gain because the range switches now give at most 0.015 rad of lead, where the earlier 134 Ohm switches cancelled about 0.054 rad of the present conveyors' lag per integrator. The low range still meets its rows. The conveyor must bring its own lag down, and the design notes (Filter, "Switch lead no longer cancels the conveyors' lag") give the figures at every corner.
 
-In the whole sign-off run (`make signoff`, schematic), three rows are missed at ss_cold (high-range gain +3.16 dB, and `startup` and `tone` from it), and the noise is missed at typical. `signoff/pending` has each with its figure, and `doc/design_notes.rst` has the causes.
+With the mixer and the next stage returned through the 10 kOhm vref source instead of the stiff bench node (`--at return_through_vref=1`), `ac` gave, on the design before the switch and bias resizing, 7.49 and 1.98 MHz, Q 4.33 and 4.38, and +0.21 and -1.13 dB. The stiff return is the bench's default, because the system's mid-rail is not the IP's to load.
+
+The last whole sign-off run (`make signoff`, schematic) predates the switch and bias resizing. `signoff/pending` lists every row that is known to be missed now, with its figure, and the design notes give the causes.
 
 The figures at every corner and under mismatch are in the sign-off report (`build/signoff/dogif/report.json` after `make signoff`). What is not met yet is listed in `signoff/pending`.
 
