@@ -11,6 +11,9 @@ Vreset reset_drive 0 0
 Iac ret iin DC 0 AC 1
 Xdogif iin iout vref range_lo reset vdd 0 dogif
 
+* divider nodes start at mid-rail, where the reset leaves them
+.nodeset v(xdogif.xcore.xin.m)={vref} v(xdogif.xcore.xin.r)={vref} v(xdogif.xcore.xin.a)={vref} v(xdogif.xcore.xfb.m)={vref} v(xdogif.xcore.xfb.r)={vref} v(xdogif.xcore.xfb.a)={vref} v(xdogif.xcore.xout.m)={vref} v(xdogif.xcore.xout.r)={vref} v(xdogif.xcore.xout.a)={vref}
+
 * off-unit probes, AC only in the plate run
 Iplate_c1u1 0 xdogif.xcore.c1u1 DC 0 AC 0
 Iplate_c1u2 0 xdogif.xcore.c1u2 DC 0 AC 0

@@ -3,16 +3,7 @@ DOGIF follower: one conveyor's follower loop with the output conveyor's load on 
 * conveyor's Y on X, n2's capacitor and R3 on Y. Bias and vmid come from the real cells.
 .include $ROOT/circuit/dogif_core.spice
 
-Vdd vdd 0 {vdd}
-Vhalf half 0 {vref}
-Rref half vref 10k
-
-* bias and mid-rail
-Xbias vbn vbp vdd 0 biasgen
-Xmir vbn vbp ibn_dut ibn_load ibn_spare ibn_mid ibp_dut ibp_load ibp_spare vdd 0 biasmir
-Xmid vref vmid vmid ibn_mid vdd 0 midbuf
-XDspare_n ibn_spare ibn_spare 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XDspare_p ibp_spare ibp_spare vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+.include $ROOT/bench/bias.inc
 
 * conveyor under test, Tian probe between x and xs
 Xdut y x xs z vmid ibn_dut ibp_dut 0 vdd 0 iccii
@@ -39,6 +30,7 @@ XR4c r4b r4c 0 rppd w=1u l=9.42u b=0
 XR4d r4c r4d 0 rppd w=1u l=9.42u b=0
 XR4e r4d vmid 0 rppd w=1u l=9.42u b=0
 Xload x xl xl n1 vmid ibn_load ibp_load 0 vdd 0 iccii
+.nodeset v(xdut.m)={vref} v(xdut.r)={vref} v(xdut.a)={vref} v(xload.m)={vref} v(xload.r)={vref} v(xload.a)={vref}
 XR2 xl vmid 0 rppd w=1u l=9.42u b=0
 Vn1 n1 0 {vref}
 

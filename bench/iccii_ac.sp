@@ -1,15 +1,15 @@
 ICCII- block characterisation with the input conveyor's loads
 .include $ROOT/circuit/dogif_core.spice
 
-* supplies and bias fixtures
-Vdd vdd 0 {vdd}
-Vmid vmid 0 {vref}
-Vbias vbias 0 {vdd}
-Ibn vbias ibn 5u
-Ibp ibp 0 5u
+.include $ROOT/bench/bias.inc
+
+* the load line's diodes stand in for a second conveyor
+XDload_n ibn_load ibn_load 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDload_p ibp_load ibp_load vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * conveyor, Tian probe between x and xs
-Xdut y x xs z vmid ibn ibp 0 vdd 0 iccii
+Xdut y x xs z vmid ibn_dut ibp_dut 0 vdd 0 iccii
+.nodeset v(xdut.m)={vref} v(xdut.r)={vref} v(xdut.a)={vref}
 Vprobe x xs dc 0 ac 0
 Iprobe 0 x dc 0 ac 0
 Vy y 0 dc {vref} ac 0
@@ -47,6 +47,9 @@ let lag_8m_rad = -ph(i(vzm)/v(y))
 let x_lag_8m_rad = -ph(-v(x)/v(y))
 echo "lag_8m_rad = $&lag_8m_rad"
 echo "x_lag_8m_rad = $&x_lag_8m_rad"
+ac lin 1 2meg 2meg
+let lag_2m_rad = -ph(i(vzm)/v(y))
+echo "lag_2m_rad = $&lag_2m_rad"
 alter vy acmag=0
 
 * X resistance

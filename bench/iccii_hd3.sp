@@ -1,18 +1,18 @@
 ICCII- follower linearity at 124 mV and 8 MHz
 .include $ROOT/circuit/dogif_core.spice
 
-* supplies and bias fixtures
-Vdd vdd 0 {vdd}
-Vmid vmid 0 {vref}
-Vbias vbias 0 {vdd}
-Ibn vbias ibn 5u
-Ibp ibp 0 5u
+.include $ROOT/bench/bias.inc
+
+* the load line's diodes stand in for a second conveyor
+XDload_n ibn_load ibn_load 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDload_p ibp_load ibp_load vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * Y from a tone through a 1 kOhm source
 Vtone tone 0 dc {vref} sin({vref} 125.5m 8meg)
 Rsource tone y 1k
 
-Xdut y x x z vmid ibn ibp 0 vdd 0 iccii
+Xdut y x x z vmid ibn_dut ibp_dut 0 vdd 0 iccii
+.nodeset v(xdut.m)={vref} v(xdut.r)={vref} v(xdut.a)={vref}
 
 * X load R1
 XR1 x vmid 0 rppd w=1u l=9.42u b=0

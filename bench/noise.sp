@@ -13,6 +13,9 @@ Vreset reset_drive 0 0
 Iac ret iin DC 0 AC 1
 Xdogif iin iout vref range_lo reset vdd 0 dogif
 
+* divider nodes start at mid-rail, where the reset leaves them
+.nodeset v(xdogif.xcore.xin.m)={vref} v(xdogif.xcore.xin.r)={vref} v(xdogif.xcore.xin.a)={vref} v(xdogif.xcore.xfb.m)={vref} v(xdogif.xcore.xfb.r)={vref} v(xdogif.xcore.xfb.a)={vref} v(xdogif.xcore.xout.m)={vref} v(xdogif.xcore.xout.r)={vref} v(xdogif.xcore.xout.a)={vref}
+
 .control
 * No save list in this deck, since ngspice then keeps no noise vectors.
 

@@ -2,7 +2,7 @@
 .subckt iccii y x xs z vmid ibn ibp reset vdd vss
 
 * bias inputs
-Xmbn ibn ibn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xmbn ibn ibn vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XCibn ibn vss cap_cmim w=36.51u l=36.51u
 Xmbp ibp ibp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
@@ -10,30 +10,20 @@ Xmbp ibp ibp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4
 Xmbpa vbnc ibp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xmna vbnc vbnc bnb vss sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XRbn bnb vss vss rppd w=0.5u l=85u b=0
-Xmbna vbpc ibn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xmbna vbpc ibn vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xmpa vbpc vbpc bpb vdd sg13_lv_pmos w=1.75u l=0.25u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
 XRbp vdd bpb vss rppd w=0.5u l=85u b=0
 
-* slow path: the low-noise pair, integrating on ch
-Xmt tail ibn vss vss sg13_lv_nmos w=42u l=1u ng=21 as=8.28p ad=8.28p ps=52.28u pd=52.28u
-Xm1 f1 r tail vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-Xm2 f2 m tail vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+* input pair
+Xmt tail ibn vss vss sg13_lv_nmos w=84u l=1u ng=42 as=16.56p ad=15.96p ps=104.6u pd=99.96u
+Xm1 f1 m tail vss sg13_lv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+Xm2 f2 r tail vss sg13_lv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 Xm1c d vcn f1 vss sg13_lv_nmos w=17.5u l=0.25u ng=5 as=3.85p ad=3.85p ps=23.2u pd=23.2u
-Xm2c h vcn f2 vss sg13_lv_nmos w=17.5u l=0.25u ng=5 as=3.85p ad=3.85p ps=23.2u pd=23.2u
+Xm2c g vcn f2 vss sg13_lv_nmos w=17.5u l=0.25u ng=5 as=3.85p ad=3.85p ps=23.2u pd=23.2u
 Xm3 e3 d vdd vdd sg13_lv_pmos w=14.7u l=0.5u ng=7 as=3.108p ad=3.108p ps=19.76u pd=19.76u
 Xm3c d vbpc e3 vdd sg13_lv_pmos w=17.15u l=0.25u ng=7 as=3.626p ad=3.626p ps=22.56u pd=22.56u
 Xm4 e4 d vdd vdd sg13_lv_pmos w=14.7u l=0.5u ng=7 as=3.108p ad=3.108p ps=19.76u pd=19.76u
-Xm4c h vbpc e4 vdd sg13_lv_pmos w=17.15u l=0.25u ng=7 as=3.626p ad=3.626p ps=22.56u pd=22.56u
-XCh vdd h cap_cmim w=27u l=27u
-Xms g h vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xmgs g ibn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* fast path: a small pair straight onto g
-Xmtf tailf ibn vss vss sg13_lv_nmos w=12u l=1u ng=6 as=2.76p ad=2.28p ps=18.52u pd=13.52u
-Xm1f df m tailf vss sg13_lv_nmos w=6u l=0.25u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-Xm2f g r tailf vss sg13_lv_nmos w=6u l=0.25u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-Xm3f df df vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-Xm4f g df vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+Xm4c g vbpc e4 vdd sg13_lv_pmos w=17.15u l=0.25u ng=7 as=3.626p ad=3.626p ps=22.56u pd=22.56u
 
 * pair cascode gate
 Xmbpb vcn ibp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
@@ -42,8 +32,8 @@ XRcn rcn tail vss rppd w=0.5u l=58u b=0
 XCcn vcn tail cap_cmim w=25.82u l=25.82u
 
 * divider
-XCy m y cap_cmim w=6.32u l=6.32u
-XCx m xs cap_cmim w=6.32u l=6.32u
+XCy m y cap_cmim w=5.77u l=5.77u
+XCx m xs cap_cmim w=5.77u l=5.77u
 
 * averaging lines
 XRy1 y ly1 vss rhigh w=0.5u l=92u b=0
@@ -68,8 +58,8 @@ Xmpr3 pr2 gr pr3 vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0
 Xmpr4 pr3 gr r vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * reference image of the divider
-XCr1 r vmid cap_cmim w=6.32u l=6.32u
-XCr2 r vmid cap_cmim w=6.32u l=6.32u
+XCr1 r vmid cap_cmim w=5.77u l=5.77u
+XCr2 r vmid cap_cmim w=5.77u l=5.77u
 
 * divider reset
 Xmrm a reset m vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -89,7 +79,7 @@ Xmnxc x vbnc nx vss sg13_lv_nmos w=4.5u l=0.25u ng=3 as=1.2p ad=0.855p ps=8.9u p
 Xmnx nx nd vss vss sg13_lv_nmos w=4.5u l=0.25u ng=3 as=1.2p ad=0.855p ps=8.9u pd=5.7u
 
 * Miller compensation
-XCc g cz cap_cmim w=7.3u l=7.3u
+XCc g cz cap_cmim w=10u l=10u
 XRz cz x vss rppd w=0.5u l=4u b=0
 
 * full-scale copies of the driver

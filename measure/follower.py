@@ -4,6 +4,9 @@ import numpy as np
 
 from . import MeasureError, cli, margin, table
 
+# The NMOS driver's AC-coupled gate adds a doublet near 1 MHz, so the loop's sign is judged here.
+SIGN_FLOOR = 10e6
+
 
 def measure(folder):
     voltages = table.read(folder / "follower_voltage.dat")
@@ -14,7 +17,7 @@ def measure(folder):
 
     # the conveyor drives x and senses xs
     ratio = margin.tian_return_ratio(voltages["v(x)"], voltages["v(xs)"], currents["i(vprobe)"])
-    degrees, crossing = margin.phase_margin(frequency, ratio, frequency[0])
+    degrees, crossing = margin.phase_margin(frequency, ratio, SIGN_FLOOR)
     return {"pm_deg": degrees, "f_unity_mhz": crossing / 1e6}
 
 

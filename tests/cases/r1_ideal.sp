@@ -9,7 +9,7 @@ Vsense x drive 0
 Fcopy 0 z Vsense 1
 .ends ideal_conveyor
 
-.subckt dogif iin iout vref range_lo vdd vss
+.subckt dogif iin iout vref range_lo reset vdd vss
 Xin  n1    x_in  iin  vmid ideal_conveyor
 Xfb  x_out x_fb  n1   vmid ideal_conveyor
 Xout iin   x_out iout vmid ideal_conveyor
@@ -24,8 +24,9 @@ C2 iin 0 8p
 
 Vsupply vdd 0 {vdd}
 Vrange range_drive 0 0
+Vreset reset_drive 0 0
 Iac ret iin DC 0 AC 1
-Xdogif iin iout vref range_lo vdd 0 dogif
+Xdogif iin iout vref range_lo reset vdd 0 dogif
 
 .control
 set wr_singlescale

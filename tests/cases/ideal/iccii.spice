@@ -1,5 +1,5 @@
 * ICCII- stand-in: X follows 2 vmid - Y, and the current into X leaves Z
-.subckt iccii y x xs z vmid ibn ibp vdd vss
+.subckt iccii y x xs z vmid ibn ibp reset vdd vss
 
 * follower amplifier, 1e4 at DC, 20 GHz unity gain, second pole at 60 GHz
 Bgm vss gain1 I = 1m*(2*v(vmid) - v(y) - v(xs))
