@@ -17,5 +17,4 @@ XNin  ibp_in  vbn vss vss sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=
 XNfb  ibp_fb  vbn vss vss sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ generator's N5 unit
 XNout ibp_out vbn vss vss sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ generator's N5 unit
 
-* wire load estimates, gate lines along the bank
 .ends biasmir

@@ -30,5 +30,4 @@ XS21 c2u1 gate vss vss sg13_lv_nmos w=8.5u l=0.13u ng=17 as=1.69p ad=1.69p ps=15
 XS22 c2u2 gate vss vss sg13_lv_nmos w=8.5u l=0.13u ng=17 as=1.69p ad=1.69p ps=15.76u pd=15.76u
 XS23 c2u3 gate vss vss sg13_lv_nmos w=8.5u l=0.13u ng=17 as=1.69p ad=1.69p ps=15.76u pd=15.76u
 
-* wire load estimates
 .ends swbank
