@@ -19,22 +19,19 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 # switch bank sizes, as in circuit/swbank.spice
 SWITCH_FINGER = 0.5
 SWITCH_LENGTH = 0.13
-FIXED_FINGERS = 11
-SWITCHED_FINGERS = 11
-SWITCH_ROWS = 1
+FIXED_FINGERS = 75
+SWITCHED_FINGERS = 17
+SWITCH_ROWS = 2
 
 # range_lo drivers: finger width and fingers
 DRIVERS = {"XIn1": (0.5, 1), "XIn2": (1.0, 2), "XIp1": (1.0, 1), "XIp2": (2.0, 2)}
 DRIVER_LENGTH = 0.13
 
-# bias mirror sizes, as in circuit/biasmir.spice
-MIRROR_LENGTH = 2.0
-MIRROR_PMOS_WIDTH = 8.0
-MIRROR_NMOS_WIDTH = 4.0
-# Fingers per output. The generator's reference devices are single fingers of the
-# output's width, and narrower fingers copy a different current (a quarter-width
-# NMOS finger gave 18% less), so split only when the references are split alike.
-MIRROR_SPLIT = 1
+# bias mirror sizes, as in circuit/biasmir.spice: total width, length and fingers.
+# The generator's references P3 and N5 have the same fingers, so a PMOS output
+# may be split into its 4 um fingers and still copy the reference's current.
+MIRROR_PMOS = (16.0, 4.0, 4)
+MIRROR_NMOS = (2.0, 16.0, 1)
 MIRROR_PMOS_OUTPUTS = ["ibn_in", "ibn_fb", "ibn_out", "ibn_mid"]
 MIRROR_NMOS_OUTPUTS = ["ibp_in", "ibp_fb", "ibp_out"]
 FILTER_CAP_SIDE = 51.6
@@ -46,6 +43,7 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 NWELL = (31, 0)
+NBULAY = (32, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
@@ -69,6 +67,8 @@ STRAP_PITCH = 0.8
 ISLAND_GAP = 1.0
 BLOCK_GAP = 1.5
 RING_GAP = 1.5
+CAP_GAP = 2.0
+RESISTOR_GAP = 1.0
 
 
 def snap(value):
@@ -212,6 +212,33 @@ def finger_plan(pairs, source, start=None, end=None, dummy=None):
     return gates, strips
 
 
+def finger_island(devices, kind, finger, length, gates, strips):
+    """A multi-finger device cell of one finger width, wired as the gates and strips say."""
+    name = devices.want(kind, w=f"{snap(finger * len(gates))}u", l=f"{snap(length)}u", ng=len(gates))
+    return Island(name, gates, strips)
+
+
+def interleave(units):
+    """Pairs of every unit spread evenly along one sequence, the units' order reversed in its second half."""
+    tokens = []
+    for index, (drain, gate, fingers) in enumerate(units):
+        pairs = fingers // 2
+        for k in range(pairs):
+            place = (k + 0.5) / pairs
+            tokens.append((place, index if place <= 0.5 else -index, (gate, drain)))
+    return [token[2] for token in sorted(tokens)]
+
+
+def interleaved_island(devices, kind, finger, length, units, source, dummy):
+    """Several units of even finger counts as one island in common-centroid order, each pair
+    of fingers sharing its drain, with a dummy shorted to the given rail at each end."""
+    odd = [drain for drain, _, fingers in units if fingers % 2]
+    if odd:
+        sys.exit(f"{', '.join(odd)}: an interleaved unit needs an even finger count")
+    pairs = interleave(units)
+    return finger_island(devices, kind, finger, length, *finger_plan(pairs, source, dummy=dummy))
+
+
 def row_block(name, devices, islands, gate_buses, strip_buses, bulk, well):
     """A row of islands with gate contacts and buses above, strip buses below and a tie
     bar under the bulk bus, which is the lowest."""
@@ -298,6 +325,138 @@ def row_block(name, devices, islands, gate_buses, strip_buses, bulk, well):
     return block
 
 
+# guard rings
+
+def guard_ring(cell, devices, box, well=False, gap=RING_GAP):
+    """A tie ring around a box, ptap1 on the substrate or ntap1 in an NWell that fills the
+    ring; returns the ring's outer box and the width of its bars."""
+    kind, width = ("ntap1", 1.0) if well else ("ptap1", 0.78)
+    x0, y0 = snap(box[0] - gap - width), snap(box[1] - gap - width)
+    x1, y1 = snap(box[2] + gap + width), snap(box[3] + gap + width)
+    across = devices.get(kind, w=f"{snap(x1 - x0)}u", l=f"{width}u")
+    side = devices.get(kind, w=f"{width}u", l=f"{snap(y1 - y0 - 2 * width - 1.0)}u")
+    cell.add(gdstk.Reference(across, (x0, y0)))
+    cell.add(gdstk.Reference(across, (x0, y1 - width)))
+    bar = extent(shapes(across, METAL1))
+    strip = extent(shapes(side, METAL1))
+    for xs in (x0, x1 - width):
+        cell.add(gdstk.Reference(side, (xs, y0 + width + 0.5)))
+        rect(cell, METAL1, xs + strip[0], y0 + bar[1], xs + strip[2], y1 - width + bar[3])
+        # The ntap1 cells' nBuLay stops 0.02 um short of the next cell's at the
+        # corners, so each side gets one band of it that closes the gap.
+        if well:
+            rect(cell, NBULAY, xs - 0.24, y0 - 0.24, xs + width + 0.24, y1 + 0.24)
+    if well:
+        rect(cell, NWELL, x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
+    return (x0, y0, x1, y1), width
+
+
+def guarded(name, block, devices, net, well=False):
+    """A block inside a guard ring, with a Metal2 bus of the ring's net along its bottom bar."""
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(block.cell))
+    (x0, y0, x1, y1), width = guard_ring(cell, devices, block.box, well)
+    y = snap(y0 + width / 2)
+    count = max(2, int((x1 - x0) / 5.0))
+    for k in range(count):
+        via1(cell, x0 + 1.0 + k * (x1 - x0 - 2.0) / (count - 1), y)
+    rect(cell, METAL2, x0 + 0.7, y - BUS_WIDTH / 2, x1 - 0.7, y + BUS_WIDTH / 2)
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    return Block(cell, block.buses + [(net, y, x0 + 0.7, x1 - 0.7)], (bx0, by0, bx1, by1))
+
+
+# capacitors
+
+def cmim_tabs(cell, cap, dx, dy, xb, xt):
+    """Brings the plates of a cmim placed at (dx, dy) out below its lower edge: the bottom
+    plate on a Metal5 tab at xb, the top plate on a TopMetal1 tab at xt, each down to a
+    Metal3 landing; returns the two landings."""
+    edge = extent(shapes(cap, METAL5))[1] + dy
+    upper = extent(shapes(cap, TOPMETAL1))[1] + dy
+
+    # bottom plate
+    rect(cell, METAL5, xb - 0.5, edge - 2.5, xb + 0.5, edge + 0.5)
+    stack(cell, xb, edge - 2.0, 3, 5)
+
+    # top plate
+    rect(cell, TOPMETAL1, xt - 1.0, edge - 3.4, xt + 1.0, upper + 0.5)
+    rect(cell, METAL5, xt - 0.5, edge - 3.6, xt + 0.5, edge - 1.0)
+    rect(cell, TOPVIA1, xt - 0.21, edge - 1.71, xt + 0.21, edge - 1.29)
+    stack(cell, xt, edge - 3.0, 3, 5)
+    return (xb, snap(edge - 2.0)), (xt, snap(edge - 3.0))
+
+
+def cap_row(name, devices, width, length, pattern, plates):
+    """Equal cmim units in a row in the order of a pattern such as "ABBA", every plate
+    tabbed down to a Metal2 bus of its net below the row; plates maps each letter of the
+    pattern to its (top plate, bottom plate) nets."""
+    cell = gdstk.Cell(name)
+    cap = devices.get("cmim", w=f"{snap(width)}u", l=f"{snap(length)}u")
+    plate = extent(shapes(cap, METAL5))
+    side = plate[2] - plate[0]
+    pitch = snap(side + CAP_GAP)
+    nets = list(dict.fromkeys(net for letter in pattern for net in plates[letter]))
+    bus_y = {net: snap(-4.6 - BUS_PITCH * k) for k, net in enumerate(nets)}
+    reach = {net: [] for net in nets}
+
+    for k, letter in enumerate(pattern):
+        left = k * pitch
+        dx, dy = left - plate[0], -plate[1]
+        cell.add(gdstk.Reference(cap, (dx, dy)))
+        top_net, bottom_net = plates[letter]
+        landings = cmim_tabs(cell, cap, dx, dy, snap(left + 1.0), snap(left + side - 2.0))
+        for net, (x, y) in zip((bottom_net, top_net), landings):
+            rect(cell, METAL3, x - STRAP_WIDTH / 2, bus_y[net] - 0.25, x + STRAP_WIDTH / 2, y)
+            via2(cell, x, bus_y[net])
+            reach[net].append(x)
+
+    block = Block(cell)
+    for net, xs in reach.items():
+        x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+        rect(cell, METAL2, x0, bus_y[net] - BUS_WIDTH / 2, x1, bus_y[net] + BUS_WIDTH / 2)
+        block.buses.append((net, bus_y[net], x0, x1))
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    block.box = (bx0, by0, bx1, by1)
+    return block
+
+
+# resistors
+
+def resistor_chain(name, devices, kind, width, length, segments, start, end):
+    """Straight rppd or rhigh segments side by side, joined in series at alternate ends by
+    Metal1; the chain's start gets a Metal2 bus below it, its end one below or above."""
+    cell = gdstk.Cell(name)
+    body = devices.get(kind, w=f"{snap(width)}u", l=f"{snap(length)}u", b=0, ps="0.18u")
+    pads = shapes(body, METAL1)
+    if len(pads) != 2:
+        sys.exit(f"{kind}: {len(pads)} contact pads drawn, 2 expected")
+    low, high = pads
+    pitch = snap(width + RESISTOR_GAP)
+    for k in range(segments):
+        cell.add(gdstk.Reference(body, (k * pitch, 0)))
+    for k in range(segments - 1):
+        pad = high if k % 2 == 0 else low
+        rect(cell, METAL1, k * pitch + pad[0], pad[1], (k + 1) * pitch + pad[2], pad[3])
+
+    block = Block(cell)
+    last = (segments - 1) * pitch
+    below = snap(low[1] - 0.8)
+    ends = [(start, 0.0, low, below)]
+    if segments % 2:
+        ends.append((end, last, high, snap(high[3] + 0.8)))
+    else:
+        ends.append((end, last, low, snap(below - BUS_PITCH)))
+    for net, dx, pad, y in ends:
+        xc = dx + (pad[0] + pad[2]) / 2
+        rect(cell, METAL1, xc - 0.15, min(y, pad[1]), xc + 0.15, max(y, pad[3]))
+        via1(cell, xc, y)
+        rect(cell, METAL2, xc - 0.3, y - BUS_WIDTH / 2, xc + 0.3, y + BUS_WIDTH / 2)
+        block.buses.append((net, y, xc - 0.3, xc + 0.3))
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    block.box = (bx0, by0, bx1, by1)
+    return block
+
+
 # cell assembly
 
 class Assembly:
@@ -348,21 +507,10 @@ class Assembly:
 
     def ring(self, devices, net="vss"):
         """A substrate tie ring around everything, joined to the net's strap at the bottom."""
-        x0, y0, x1, y1 = self.box()
-        x0, y0 = snap(x0 - RING_GAP - 0.78), snap(y0 - RING_GAP - 0.78)
-        x1, y1 = snap(x1 + RING_GAP + 0.78), snap(y1 + RING_GAP + 0.78)
-        width, height = snap(x1 - x0), snap(y1 - y0)
-        across = devices.get("ptap1", w=f"{width}u", l="0.78u")
-        side = devices.get("ptap1", w="0.78u", l=f"{snap(height - 2 * 0.78 - 1.0)}u")
-        self.cell.add(gdstk.Reference(across, (x0, y0)))
-        self.cell.add(gdstk.Reference(across, (x0, y1 - 0.78)))
-        self.cell.add(gdstk.Reference(side, (x0, y0 + 0.78 + 0.5)))
-        self.cell.add(gdstk.Reference(side, (x1 - 0.78, y0 + 0.78 + 0.5)))
-        for xs in (x0, x1 - 0.78):
-            rect(self.cell, METAL1, xs + 0.09, y0 + 0.09, xs + 0.69, y1 - 0.09)
+        (x0, y0, _, _), width = guard_ring(self.cell, devices, self.box())
         x, low, _ = self.straps[net]
-        stack(self.cell, x, y0 + 0.39, 1, 3)
-        rect(self.cell, METAL3, x - STRAP_WIDTH / 2, y0 + 0.39, x + STRAP_WIDTH / 2, low + 0.3)
+        stack(self.cell, x, y0 + width / 2, 1, 3)
+        rect(self.cell, METAL3, x - STRAP_WIDTH / 2, y0 + width / 2, x + STRAP_WIDTH / 2, low + 0.3)
 
 
 # range switch bank
@@ -371,17 +519,6 @@ SWITCH_UNITS = [("c1f", "vdd", FIXED_FINGERS), ("c2f", "vdd", FIXED_FINGERS),
                 ("c1u1", "gate", SWITCHED_FINGERS), ("c1u2", "gate", SWITCHED_FINGERS),
                 ("c1u3", "gate", SWITCHED_FINGERS), ("c2u1", "gate", SWITCHED_FINGERS),
                 ("c2u2", "gate", SWITCHED_FINGERS), ("c2u3", "gate", SWITCHED_FINGERS)]
-
-
-def interleave(units):
-    """Pairs of every unit spread evenly along one sequence, the units' order reversed in its second half."""
-    tokens = []
-    for index, (drain, gate, fingers) in enumerate(units):
-        pairs = fingers // 2
-        for k in range(pairs):
-            place = (k + 0.5) / pairs
-            tokens.append((place, index if place <= 0.5 else -index, (gate, drain)))
-    return [token[2] for token in sorted(tokens)]
 
 
 def switch_islands(devices):
@@ -438,72 +575,52 @@ def swbank(devices):
 
 # bias mirror bank
 
-def mirror_islands(devices, kind, outputs, gate, rail, width):
-    """One output a finger, two outputs an island, or with a split each output in pairs
-    of equal fingers in mirrored order; a shorted dummy at each end of the row."""
-    finger = snap(width / MIRROR_SPLIT)
+def mirror_islands(devices, kind, outputs, gate, rail, size):
+    """Single-finger outputs two to an island around their rail strip, split outputs
+    interleaved in one island; a shorted dummy at each end of the row."""
+    width, length, fingers = size
+    finger = snap(width / fingers)
+    if fingers > 1:
+        return [interleaved_island(devices, kind, finger, length, [(drain, gate, fingers) for drain in outputs], rail, rail)]
 
-    def island(gates, strips):
-        name = devices.want(kind, w=f"{snap(finger * len(gates))}u", l=f"{MIRROR_LENGTH}u", ng=len(gates))
-        return Island(name, gates, strips)
-
-    if MIRROR_SPLIT == 1:
-        dummy = island([rail], [rail, rail])
-        body = []
-        for k in range(0, len(outputs), 2):
-            end = (gate, outputs[k + 1]) if k + 1 < len(outputs) else None
-            body.append(island(*finger_plan([], rail, start=(gate, outputs[k]), end=end)))
-        return [dummy, *body, dummy]
-
-    sequence = []
-    for k in range(MIRROR_SPLIT // 2):
-        sequence += outputs if k % 2 == 0 else outputs[::-1]
-    return [island(*finger_plan([(gate, drain) for drain in sequence], rail, dummy=rail))]
+    dummy = finger_island(devices, kind, finger, length, [rail], [rail, rail])
+    body = []
+    for k in range(0, len(outputs), 2):
+        end = (gate, outputs[k + 1]) if k + 1 < len(outputs) else None
+        body.append(finger_island(devices, kind, finger, length, *finger_plan([], rail, start=(gate, outputs[k]), end=end)))
+    return [dummy, *body, dummy]
 
 
-def filter_cap(assembly, devices, x, bottom, top_net, bottom_net, columns):
-    """A cmim with a Metal5 tab for its bottom plate and a TopMetal1 tab for its top plate,
-    each brought down to Metal3 on the strap column of its net."""
+def filter_cap(assembly, devices, left, bottom, top_net, bottom_net, columns):
+    """A gate line filter with its lower left plate corner at (left, bottom), its plates
+    brought down to Metal3 on the strap columns of their nets."""
     cap = devices.get("cmim", w=f"{FILTER_CAP_SIDE}u", l=f"{FILTER_CAP_SIDE}u")
     plate = extent(shapes(cap, METAL5))
-    dy = bottom - plate[1]
-    assembly.cell.add(gdstk.Reference(cap, (x, dy)))
-    edge = plate[1] + dy
-
-    # bottom plate
-    xb = columns[bottom_net]
-    rect(assembly.cell, METAL5, xb - 0.5, edge - 2.5, xb + 0.5, edge + 0.5)
-    stack(assembly.cell, xb, edge - 2.0, 3, 5)
-    assembly.terminals.append((bottom_net, xb, edge - 2.0))
-
-    # top plate
-    xt = columns[top_net]
-    upper = extent(shapes(cap, TOPMETAL1))[1] + dy
-    rect(assembly.cell, TOPMETAL1, xt - 1.0, edge - 3.4, xt + 1.0, upper + 0.5)
-    rect(assembly.cell, METAL5, xt - 0.5, edge - 3.6, xt + 0.5, edge - 1.0)
-    rect(assembly.cell, TOPVIA1, xt - 0.21, edge - 1.71, xt + 0.21, edge - 1.29)
-    stack(assembly.cell, xt, edge - 3.0, 3, 5)
-    assembly.terminals.append((top_net, xt, edge - 3.0))
+    dx, dy = left - plate[0], bottom - plate[1]
+    assembly.cell.add(gdstk.Reference(cap, (dx, dy)))
+    landings = cmim_tabs(assembly.cell, cap, dx, dy, columns[bottom_net], columns[top_net])
+    for net, (x, y) in zip((bottom_net, top_net), landings):
+        assembly.terminals.append((net, x, y))
 
 
 def biasmir(devices):
-    pmos = mirror_islands(devices, "pmos", MIRROR_PMOS_OUTPUTS, "vbp", "vdd", MIRROR_PMOS_WIDTH)
-    nmos = mirror_islands(devices, "nmos", MIRROR_NMOS_OUTPUTS, "vbn", "vss", MIRROR_NMOS_WIDTH)
+    pmos = mirror_islands(devices, "pmos", MIRROR_PMOS_OUTPUTS, "vbp", "vdd", MIRROR_PMOS)
+    nmos = mirror_islands(devices, "nmos", MIRROR_NMOS_OUTPUTS, "vbn", "vss", MIRROR_NMOS)
     devices.make()
 
+    # filters side by side, the PMOS row under them and the NMOS row below it
     assembly = Assembly("biasmir")
-    span = FILTER_CAP_SIDE + 1.2
-    right_cap = span + 2.0
-
-    # NMOS row under the vbn filter, PMOS row under the vbp filter, straps between
-    lower = row_block("biasmir_n", devices, nmos, ["vbn", "vss"], MIRROR_NMOS_OUTPUTS, "vss", well=False)
+    side = FILTER_CAP_SIDE + 1.2
+    middle = snap(side + CAP_GAP / 2)
+    columns = {"vss": middle - 6.0, "vbn": middle - 3.0, "vdd": middle + 3.0, "vbp": middle + 6.0}
+    filter_cap(assembly, devices, 0.0, 0.0, "vbn", "vss", columns)
+    filter_cap(assembly, devices, side + CAP_GAP, 0.0, "vdd", "vbp", columns)
     upper = row_block("biasmir_p", devices, pmos, ["vbp", "vdd"], MIRROR_PMOS_OUTPUTS, "vdd", well=True)
-    box_n = assembly.place(lower, span - 8.0 - (lower.box[2] - lower.box[0]), -5.0)
-    box_p = assembly.place(upper, right_cap + 8.0, -5.0)
-    columns = {"vbn": box_n[2] + 2.0, "vss": box_n[2] + 5.0, "vdd": box_p[0] - 5.0, "vbp": box_p[0] - 2.0}
-    columns = {net: snap(x) for net, x in columns.items()}
-    filter_cap(assembly, devices, 0.6, 0.0, "vbn", "vss", columns)
-    filter_cap(assembly, devices, right_cap + 0.6, 0.0, "vdd", "vbp", columns)
+    lower = row_block("biasmir_n", devices, nmos, ["vbn", "vss"], MIRROR_NMOS_OUTPUTS, "vss", well=False)
+    box = assembly.place(upper, middle - (upper.box[2] - upper.box[0]) / 2, -5.0)
+    assembly.place(lower, middle - (lower.box[2] - lower.box[0]) / 2, box[1] - BLOCK_GAP)
+
+    # The straps cross the rows on Metal3 and take each bus where they meet it.
     for net, x in columns.items():
         assembly.strap(net, x)
 
