@@ -40,6 +40,7 @@ FILTER_CAP_SIDE = 51.6
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
+NSD = (7, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 NWELL = (31, 0)
@@ -53,6 +54,7 @@ VIA4 = (66, 0)
 METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
+EXTBLOCK = (111, 0)
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
 VIAS = [VIA1, VIA2, VIA3, VIA4]
 PIN = 2
@@ -431,6 +433,13 @@ def resistor_chain(name, devices, kind, width, length, segments, start, end):
     if len(pads) != 2:
         sys.exit(f"{kind}: {len(pads)} contact pads drawn, 2 expected")
     low, high = pads
+    # The GDS needs EXTBlock on both resistors and nSD on rhigh, which Magic's own
+    # generator leaves out. The kit's PCells draw them, and a body without them
+    # stops the drawing.
+    markers = [EXTBLOCK, NSD] if kind == "rhigh" else [EXTBLOCK]
+    missing = [layer for layer in markers if not shapes(body, layer)]
+    if missing:
+        sys.exit(f"{kind}: the device cell has nothing on {missing}")
     pitch = snap(width + RESISTOR_GAP)
     for k in range(segments):
         cell.add(gdstk.Reference(body, (k * pitch, 0)))
