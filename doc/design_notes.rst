@@ -223,11 +223,53 @@ and gdstk places them and draws the wiring. Each row is a set of multi-finger
 device cells whose strips and gates are wired finger by finger. Gate contacts
 rise to Metal2 buses above the row, source and drain strips drop to Metal2
 buses below it, and the lowest bus lies over the row's tie bar. Metal3 straps
-join the buses of one net, and a substrate ring surrounds the cell. In the
-switch bank the pairs of fingers of the eight units are spread evenly along
-the row, and a unit's odd finger sits at an island end. Figures here come from
-``signoff run signoff/CELL.toml --only drc,lvs,pex`` unless a note names
-another run.
+join the buses of one net, and a substrate ring surrounds the cell. Figures
+here come from ``signoff run signoff/CELL.toml --only drc,lvs,pex`` unless a
+note names another run.
+
+In the switch bank the pairs of fingers of the eight units are spread evenly
+along two rows of two islands each, and each unit's odd finger sits at an
+island end. The always-on units have 75 fingers and the switched units 17, as
+in the schematic.
+
+In the mirror bank the two gate line filters lie side by side, with the PMOS
+row below them and the NMOS row below that, and the four straps cross both
+rows on Metal3. The PMOS outputs are 16/4 um in four fingers of 4 um, as is
+the generator's reference P3, so each output is drawn in its own four fingers
+and copies P3 finger for finger. The sixteen fingers form one island in the
+order in, fb, out, mid, mid, out, fb, in, by pairs that share a drain, so the
+four outputs have one centroid, and a finger shorted to vdd closes each end.
+The NMOS outputs copy N5, one finger of 2/16 um, and stay single fingers. Two
+of them share an island around their vss strip, the third stands alone, and a
+shorted finger closes each end of the row. They are not split, because N5 is
+not, and a narrower finger copies another current (below).
+
+Parts for the conveyor
+   The script also draws the kinds of parts that the redesigned conveyor
+   needs. ``interleaved_island`` puts units of even finger counts into one
+   island in common-centroid order (a driver and its copy of four fingers
+   each as ABBA, four and two fingers as ABA), with a shorted dummy at each
+   end. ``guarded`` puts a block inside a guard ring of ptap1 on the substrate
+   or of ntap1 in an NWell that fills the ring, with a bus of the ring's net.
+   ``cap_row`` places equal cmim units in the order of a pattern such as ABBA
+   and brings every plate down to a bus of its net. ``resistor_chain`` places
+   straight rppd or rhigh segments side by side and joins them in series by
+   Metal1 at alternate ends. They were tried on a throwaway cell that was not
+   kept: an NMOS driver and copy in a ptap ring, a PMOS pair of four and two
+   fingers in an ntap ring, an ABBA pair of 6 by 6 um cmim units, one
+   10 by 10 um unit, three rppd segments of 1/9.42 um and two rhigh segments
+   of 0.5/5 um. ``signoff extract`` and ``signoff run --only drc,lvs`` on its
+   own configuration gave no DRC error and an LVS match of 14 devices and 16
+   ports. The kit's PCells draw EXTBlock on both resistors and nSD on rhigh
+   themselves, and ``bar 0`` does not apply, since Magic only reads the
+   resistors from the GDS.
+
+Resistor bodies on nodes of their own
+   In the throwaway cell Magic gave each resistor body a node of its own,
+   which holds only the body's capacitance (about 0.6 fF to the substrate for
+   a rhigh segment of 0.5/5 um) and reaches the extracted netlist tied to
+   ground through 1e15 Ohm. LVS is not affected, but the body's capacitance
+   to the substrate is missing from the resistor's ends in simulation.
 
 Mirror fingers narrower than the generator's
    The first mirror drew each output as four fingers of a quarter width, in a
@@ -238,12 +280,11 @@ Mirror fingers narrower than the generator's
    width, and the kit's model gives a narrow finger another threshold. A probe
    deck (ngspice ``op`` at tt, a 5 uA diode copied at 0.6 V) gave 5.54, 4.86
    and 4.56 uA for a 4 um NMOS copy as 1, 2 and 4 fingers, and 5.02, 5.19 and
-   5.44 uA for an 8 um PMOS copy. Each output is now one finger of the
-   reference's width, two outputs share an island around their rail strip, and
-   a shorted dummy closes each row. ``biasgen_start`` then reads 4.61 and
-   5.28 uA, as on the schematic. A common-centroid mirror needs the reference
-   devices split into the same fingers as the outputs, in the schematics of
-   both cells, and ``MIRROR_SPLIT`` in the script then draws it.
+   5.44 uA for an 8 um PMOS copy. Each output was then drawn as one finger of
+   the reference's width. Since P3 became four fingers of 4 um, the PMOS
+   outputs are split into the same fingers and interleaved as above, and
+   ``biasmir_match`` at tt on the extracted bank reads 0.41%, as on the
+   schematic.
 
 Driver gates left open
    The first switch bank failed LVS with two more NMOS and one more PMOS than
@@ -267,23 +308,30 @@ Bus extensions beside the drivers
 
 Results
    The table gives each cell's figures from the runs named above, on the
-   sizes in ``circuit/`` at the time.
+   sizes in ``circuit/`` now.
 
    ========== ========== ========= ========== ===========
    Cell       DRC errors LVS       Wiring fF  Area um2
    ========== ========== ========= ========== ===========
-   swbank     0          match     125.6      1244.9
-   biasmir    0          match     78.5       8619.6
+   swbank     0          match     330.8      2130.9
+   biasmir    0          match     156.4      9177.4
    ========== ========== ========= ========== ===========
 
    ``layout/rules.py`` reads the worst N+ to tie distance as 4.05 um in
-   ``swbank`` and 6.71 um in ``biasmir`` (LU.b allows 20 um), and no wide line
-   closer to its neighbour than the kit's wide-line space. ``swbank_switch``
-   at ff_hot on the extracted bank gives 0.222 uS off conductance and 42.4 fF
-   off plate capacitance for three units, against 0.222 uS and 11.4 fF on the
-   schematic, because every unit's bus runs the length of the interleaved row.
-   In the filter (``ac`` at tt with both cells extracted) the range ratio reads
-   3.767 against 3.780 on the schematic.
+   ``swbank`` and 4.71 um in ``biasmir`` (LU.b allows 20 um), and no wide line
+   closer to its neighbour than the kit's wide-line space. ``biasmir_match``
+   at tt on the extracted bank gives 0.407% worst deviation, 5.057 uA on
+   every sourcing line and 5.021 uA on every sinking line. ``swbank_switch``
+   at ff_hot on the extracted bank gives 0.368 uS off conductance and 78.3 fF
+   off plate capacitance for three units, against 0.343 uS and 17.2 fF on the
+   schematic (Range switch bank), because every unit's bus runs the length of both interleaved
+   rows. In the filter (``ac`` at tt) the extracted cells give 7.325 MHz,
+   Q 6.30 and +3.66 dB in the high range, 1.952 MHz, Q 4.73 and -0.72 dB in
+   the low range, and a range ratio of 3.753. With both cells simulated from
+   their schematics (a configuration without their layouts, kept outside the
+   project) the same run gives 7.384 MHz, Q 6.31, +3.70 dB, 1.952 MHz and a
+   ratio of 3.784. The conveyor is still the old one, so the high-range Q and
+   gain miss as on the schematic.
 
 Bias generator
 --------------

@@ -81,14 +81,14 @@ make test       # installs the Python packages, then runs the measurement tests
 
 ## Layout
 
-The switch bank and the bias mirror bank are drawn by `layout/draw.py` from the kit's own device cells, which KLayout makes, and gdstk places them and draws the wiring. `make layout` writes `build/layout/swbank.gds` and `build/layout/biasmir.gds`, and no GDS is kept in the tree. Each drawn cell has its own configuration (`signoff/swbank.toml`, `signoff/biasmir.toml`) for DRC, LVS, extraction and one row on the cell alone, and `signoff/dogif.toml` simulates their extracted netlists in every filter bench. The conveyor is not drawn yet.
+The switch bank and the bias mirror bank are drawn by `layout/draw.py` from the kit's own device cells, which KLayout makes, and gdstk places them and draws the wiring. `make layout` writes `build/layout/swbank.gds` and `build/layout/biasmir.gds`, and no GDS is kept in the tree. The bank's eight units are interleaved over two rows. The mirror's four PMOS outputs are drawn in their 4 um fingers, as the generator's P3 is, and interleaved about one centroid, and its three NMOS outputs are single fingers like N5. Every row ends in shorted dummies. Each drawn cell has its own configuration (`signoff/swbank.toml`, `signoff/biasmir.toml`) for DRC, LVS, extraction and one row on the cell alone, and `signoff/dogif.toml` simulates their extracted netlists in every filter bench. The script also draws guard rings, rows of cmim units, chains of rppd or rhigh segments and interleaved device pairs for the conveyor, which is not drawn yet.
 
 | Cell | DRC errors | LVS | Wiring | Area |
 |---|---|---|---|---|
-| `swbank` | 0 | match | 125.6 fF | 1244.9 um2 |
-| `biasmir` | 0 | match | 78.5 fF | 8619.6 um2 |
+| `swbank` | 0 | match | 330.8 fF | 2130.9 um2 |
+| `biasmir` | 0 | match | 156.4 fF | 9177.4 um2 |
 
-These are from `signoff run signoff/CELL.toml --only drc,lvs,pex`. `make rules` measures the kit's latch-up tie distance (LU.b) and the space beside wide metal on both files with the project's own `layout/rules.py`, and `make pictures` redraws `doc/swbank.png` and `doc/biasmir.png`. With both cells extracted, `ac` at tt gives 7.35 MHz, Q 4.53, +0.84 dB in the high range and 1.95 MHz, Q 4.58, -1.00 dB in the low range, and a range ratio of 3.767 against 3.780 on the schematic, because the off units' plates carry their buses along the whole interleaved row.
+These are from `signoff run signoff/CELL.toml --only drc,lvs,pex`. `make rules` measures the kit's latch-up tie distance (LU.b) and the space beside wide metal on both files with the project's own `layout/rules.py`, and `make pictures` redraws `doc/swbank.png` and `doc/biasmir.png`. The mirror's own row reads 0.41% at tt on the extracted bank (`biasmir_match` in `signoff/biasmir.toml`). With both cells extracted, `ac` at tt gives 7.33 MHz, Q 6.30, +3.66 dB in the high range and 1.95 MHz, Q 4.73, -0.72 dB in the low range, and a range ratio of 3.753 against 3.784 with both cells simulated from their schematics, because the off units' plates carry their buses along both interleaved rows.
 
 ![switch bank](doc/swbank.png)
 
