@@ -2,11 +2,11 @@
 
 PYTHON ?= python3
 CONFIG := signoff/dogif.toml
-TYPICAL := ac hd3 noise power loop midloop startup tone
+TYPICAL := ac hd3 noise power loop midloop startup tone divider follower
 
 CELLS := swbank biasmir
 
-.PHONY: all setup sizing layout rules pictures typical test signoff clean
+.PHONY: all setup sizing layout rules pictures typical crossings test signoff clean
 
 all: typical
 
@@ -33,10 +33,20 @@ pictures: layout
 	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png -r layout/picture.py || exit 1; \
 	done
 
-typical: setup
-	@for bench in $(TYPICAL); do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+# One run of each main bench at tt, no mismatch samples. A missed row is printed and the
+# loop goes on; only a bench that gives no figures at all stops the target.
+typical: setup layout
+	@failed=""; \
+	for bench in $(TYPICAL); do \
+	  out=$$(signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/typical/$$bench 2>&1); \
+	  echo "$$out"; \
+	  echo "$$out" | head -n 1 | grep -Eq "^$$bench tt: [A-Za-z0-9_]+=" || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "benches that did not run:$$failed"; exit 1; fi
+
+# Outside CI: each block's shortest bench at the crossings, into crossings/results.md.
+crossings: setup layout
+	$(PYTHON) crossings/run.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests

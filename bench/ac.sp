@@ -11,7 +11,7 @@ Vreset reset_drive 0 0
 Iac ret iin DC 0 AC 1
 Xdogif iin iout vref range_lo reset vdd 0 dogif
 
-* divider nodes start at mid-rail, where the reset leaves them
+* Divider nodes start at mid-rail, where the reset leaves them; source stepping then finds the DC point.
 .nodeset v(xdogif.xcore.xin.m)={vref} v(xdogif.xcore.xin.r)={vref} v(xdogif.xcore.xin.a)={vref} v(xdogif.xcore.xfb.m)={vref} v(xdogif.xcore.xfb.r)={vref} v(xdogif.xcore.xfb.a)={vref} v(xdogif.xcore.xout.m)={vref} v(xdogif.xcore.xout.r)={vref} v(xdogif.xcore.xout.a)={vref}
 
 * off-unit probes, AC only in the plate run
@@ -26,7 +26,10 @@ Iplate_c2u3 0 xdogif.xcore.c2u3 DC 0 AC 0
 set wr_singlescale
 set wr_vecnames
 save i(vload) v(vdd) v(xdogif.xcore.c1u1) v(xdogif.xcore.c1u2) v(xdogif.xcore.c1u3)
-+ v(xdogif.xcore.c2u1) v(xdogif.xcore.c2u2) v(xdogif.xcore.c2u3)
++ v(xdogif.xcore.c2u1) v(xdogif.xcore.c2u2) v(xdogif.xcore.c2u3) v(xdogif.vmid)
++ v(xdogif.xcore.xin.a) v(xdogif.xcore.xin.m) v(xdogif.xcore.xin.r)
++ v(xdogif.xcore.xfb.a) v(xdogif.xcore.xfb.m) v(xdogif.xcore.xfb.r)
++ v(xdogif.xcore.xout.a) v(xdogif.xcore.xout.m) v(xdogif.xcore.xout.r)
 
 * high range
 ac dec 200 1meg 200meg
@@ -40,6 +43,13 @@ let supply = v(vdd)
 set supply_level = $&supply
 echo "plate_c1_v = $&plate_c1_v"
 echo "plate_c2_v = $&plate_c2_v"
+
+* divider balance held by the pseudo-resistors at DC, as the divider bench reads it after the hold
+let dc_xin = 1e3*((v(xdogif.xcore.xin.a) - v(xdogif.xcore.xin.m)) - (v(xdogif.vmid) - v(xdogif.xcore.xin.r)))
+let dc_xfb = 1e3*((v(xdogif.xcore.xfb.a) - v(xdogif.xcore.xfb.m)) - (v(xdogif.vmid) - v(xdogif.xcore.xfb.r)))
+let dc_xout = 1e3*((v(xdogif.xcore.xout.a) - v(xdogif.xcore.xout.m)) - (v(xdogif.vmid) - v(xdogif.xcore.xout.r)))
+let divider_dc_mv = max(max(abs(dc_xin), abs(dc_xfb)), abs(dc_xout))
+echo "divider_dc_mv = $&divider_dc_mv"
 
 * Off conductance from 1 A into every plate at 1 mHz. The 8 pF units are open
 * there, and equal drive leaves no current between plates of one capacitor.

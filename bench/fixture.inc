@@ -13,9 +13,10 @@ Rvref mid vref 10k
 Rreturn_mid ret mid {return_through_vref > 0.5 ? 1T : 1m} noisy=0
 Rreturn_vref ret vref {return_through_vref > 0.5 ? 1m : 1T} noisy=0
 
-* mixer output
-Rmixer iin ret 200k noisy=0
-Cmixer iin ret 0.2p
+* mixer output, 200 kOhm and 0.2 pF as standard
+.param mixer_r=200k mixer_c=0.2p
+Rmixer iin ret {mixer_r} noisy=0
+Cmixer iin ret {mixer_c}
 
 * next stage, through the output ammeter
 Vload iout load 0

@@ -11,7 +11,7 @@ Iac ret iin DC 0 AC 1
 Xcore iin iout vref range_lo reset n1 x_in x_fb x_out xs_in xs_fb xs_out
 + y_in y_fb y_out vmid vmid vdd 0 dogif_core
 
-* divider nodes start at mid-rail, where the reset leaves them
+* Divider nodes start at mid-rail, where the reset leaves them; source stepping then finds the DC point.
 .nodeset v(xcore.xin.m)={vref} v(xcore.xin.r)={vref} v(xcore.xin.a)={vref} v(xcore.xfb.m)={vref} v(xcore.xfb.r)={vref} v(xcore.xfb.a)={vref} v(xcore.xout.m)={vref} v(xcore.xout.r)={vref} v(xcore.xout.a)={vref}
 
 * Tian probes, the voltage source from X to the sense pin and the current source into X

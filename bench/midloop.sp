@@ -9,7 +9,7 @@ Vreset reset_drive 0 0
 Xcore iin iout vref range_lo reset n1 x_in x_fb x_out x_in x_fb x_out
 + n1 x_out iin vmid vmid_fb vdd 0 dogif_core
 
-* divider nodes start at mid-rail, where the reset leaves them
+* Divider nodes start at mid-rail, where the reset leaves them; source stepping then finds the DC point.
 .nodeset v(xcore.xin.m)={vref} v(xcore.xin.r)={vref} v(xcore.xin.a)={vref} v(xcore.xfb.m)={vref} v(xcore.xfb.r)={vref} v(xcore.xfb.a)={vref} v(xcore.xout.m)={vref} v(xcore.xout.r)={vref} v(xcore.xout.a)={vref}
 
 * Tian probe, voltage injection first

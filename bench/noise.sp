@@ -13,7 +13,7 @@ Vreset reset_drive 0 0
 Iac ret iin DC 0 AC 1
 Xdogif iin iout vref range_lo reset vdd 0 dogif
 
-* divider nodes start at mid-rail, where the reset leaves them
+* Divider nodes start at mid-rail, where the reset leaves them; source stepping then finds the DC point.
 .nodeset v(xdogif.xcore.xin.m)={vref} v(xdogif.xcore.xin.r)={vref} v(xdogif.xcore.xin.a)={vref} v(xdogif.xcore.xfb.m)={vref} v(xdogif.xcore.xfb.r)={vref} v(xdogif.xcore.xfb.a)={vref} v(xdogif.xcore.xout.m)={vref} v(xdogif.xcore.xout.r)={vref} v(xdogif.xcore.xout.a)={vref}
 
 .control
@@ -26,8 +26,12 @@ let slope = deriv(response)
 meas ac f0_hz when slope=0 fall=1
 set f0_level = "$&f0_hz"
 
-noise v(load,ret) iac lin 1 $f0_level $f0_level
+* With a summary point, noise1 also holds every device's share at f0, for the breakdown by group.
+noise v(load,ret) iac lin 1 $f0_level $f0_level 1
+setplot noise1
 let in_pa_rthz = 1e12*inoise_spectrum
 echo "in_pa_rthz = $&in_pa_rthz"
+set filetype=ascii
+write noise_parts.raw
 .endc
 .end

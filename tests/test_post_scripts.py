@@ -3,7 +3,7 @@ import pytest
 from synthetic import figures, run_module
 
 
-@pytest.mark.parametrize("module", ["measure.ac", "measure.hd3", "measure.loop", "measure.midloop", "measure.startup", "measure.tone"])
+@pytest.mark.parametrize("module", ["measure.ac", "measure.follower", "measure.hd3", "measure.loop", "measure.midloop", "measure.noise", "measure.startup", "measure.tone"])
 def test_empty_run_folder_fails(tmp_path, module):
     done = run_module(module, folder=tmp_path)
     assert done.returncode != 0
@@ -13,6 +13,7 @@ def test_empty_run_folder_fails(tmp_path, module):
 
 @pytest.mark.parametrize("module, name", [
     ("measure.ac", "ac_hi.dat"),
+    ("measure.follower", "follower_voltage.dat"),
     ("measure.hd3", "hd3.dat"),
     ("measure.loop", "loop_filter.dat"),
     ("measure.midloop", "midloop_voltage.dat"),
