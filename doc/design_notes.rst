@@ -171,6 +171,70 @@ No degeneration under the pair
    the midpoint of Y and X with vmid through a resistor and capacitor divider
    and never sees the signal swing.
 
+Divider DC path
+---------------
+
+The second conveyor keeps the capacitive divider and gives it a DC path that is
+quiet at f0. Figures in this section are from ``signoff sim`` runs of the
+named bench on the schematic, or from a probe deck, which says so.
+
+Pseudo-resistor straight from Y and X
+   A MOS pseudo-resistor with a fixed gate, taken from the swinging Y or X to
+   m, passes a current that is exponential in the swinging terminal. With
+   124 mV peak (4.8 Ut at 27 C) its average current balances only with m
+   about Ut ln I0(4.8) = 82 mV below the terminal's mean, and the loop turns
+   that into about 160 mV of DC error on X after a few time constants of
+   full-scale signal. An anti-series pair of diode-connected PMOS is odd and
+   does not rectify, but a probe deck gave it about 7e12 Ohm at ss and -40 C,
+   far too weak to hold the pair's gate current. The DC average of Y and X is
+   now taken by two rhigh lines into a node ``a``, which barely swings because
+   X and Y are in antiphase, and the pseudo-resistor runs from ``a`` to m.
+
+Line capacitance on X
+   A probe deck gave a 1 MOhm rppd line, in eight segments, 2.05 uS and 44 fF
+   at its end at 8 MHz. That is a fifth of the X node's budget, so the lines
+   are rhigh, which has five times the sheet resistance for the same
+   capacitance and loads its end with about 11 fF.
+
+Replica of another length
+   The first pseudo-resistor (0.15/7 um) took its gate from a 0.6/0.13 um
+   replica at 25 nA and conducted 0.88 uS, not 3 nS, because the short replica
+   has a threshold about 0.2 V above the long device's. ``iccii_noise`` then
+   read 67 nV/rtHz at X, two thirds of it from the two pseudo-resistors. The
+   pseudo-resistor is now four 0.15/2 um devices in series, and the replica is
+   a 16/2 um device of the same length, which gives 3.1 nS (320 MOhm) at tt.
+
+The pair's gate current
+   A probe deck of a 32/0.25 um pair device at Vgs 0.37 V gave 2.2 pA of gate
+   current at tt, 0.08 to 0.6 pA at ss and 6 to 21 pA at ff over -40 to 85 C.
+   Through 320 MOhm that is up to 7 mV. The pair's reference gate ``r`` is
+   therefore an exact image of m, with the same pseudo-resistor to vmid, the
+   same reset switch and two capacitors to vmid equal to Cy and Cx, so gate
+   current, gmin and charge injection move both gates together.
+   ``divider`` reads the balance 3 us after the hold at 0.021 mV at ss_cold
+   and 0.057 mV at ff_hot with the plain Miller conveyor of that step.
+
+Feed-forward first stage
+   A first stage with a slow low-noise pair integrating on a node of its own
+   and a small fast pair onto the driver's gate gave 25.4 pA/rtHz in ``noise``
+   at tt with 0.25 pF on X, against 27.9 for the plain Miller stage. Its
+   operating point failed at ss_cold in every bench (a start-up transient
+   settled at the right point, so the solver failed, not the circuit), its
+   lag with R1 on X was 0.09 rad at 8 MHz and nearly none at 2 MHz, so no
+   passive lead could cancel it in both ranges, and q_hi reached 8.3 at
+   ff_hot. It was dropped.
+
+Tail headroom at ss_cold
+   With a 24/0.25 um pair at 50 uA a side the tail sat at 70 mV at ss_cold
+   against a vdsat of 116 mV, and the tail current fell to 53 uA. A 40/0.5 um
+   pair (the longer device has the lower threshold in this kit) over an
+   84/1 um tail leaves 0.12 V.
+
+Operating point of the AC benches
+   With the pseudo-resistors the AC benches found no operating point by gmin
+   stepping at tt. A ``.nodeset`` of m, r and a at vref, where the reset
+   leaves them, lets source stepping find it, so every AC bench carries one.
+
 Mid-rail buffer
 ---------------
 
