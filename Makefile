@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/dogif.toml
-TYPICAL := ac hd3 noise power loop midloop startup tone divider follower
+TYPICAL := ac hd3 noise power loop midloop startup tone divider follower iccii_ac
 
 CELLS := swbank biasmir
 

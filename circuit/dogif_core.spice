@@ -35,8 +35,8 @@ XR4e r4d  vmid vss rppd w=1u l=9.42u b=0
 * C1 and C2: four units each, every unit through its own lead resistor to its own switch.
 * The always-on unit is 8 pF less the 0.3 pF fixed on n1 and n2 (conveyor Y and Z, R3, wiring),
 * so the high range sees 8 pF and the low range 32 pF: ratio 4.
-* The lead resistors (about 90 Ohm, w Rl Cu = 0.036 rad at 8 MHz) scale with frequency as the
-* conveyors' transistor lag does, in both ranges; see the design notes, "Conveyor lag".
+* The lead resistors (97 Ohm at tt, w Rl Cu = 0.039 rad at 8 MHz) scale with frequency as the
+* conveyors' transistor lag does, in both ranges.
 XC1f n1 p1f  cap_cmim w=71.65u l=71.65u
 XC1a n1 p1u1 cap_cmim w=73.03u l=73.03u
 XC1b n1 p1u2 cap_cmim w=73.03u l=73.03u

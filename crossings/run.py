@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Run each block's shortest bench once at every crossing corner and write crossings/results.md."""
 
+import concurrent.futures
 import datetime
+import os
 import pathlib
 import re
 import subprocess
@@ -60,8 +62,10 @@ def main():
     failures = 0
     cases = [(corner, block, bench, None) for corner in CORNERS for block, bench in BENCHES]
     cases += [(corner, "filter", "ac", at) for corner, at in MIXERS]
-    for corner, block, bench, at in cases:
-        ran, missed, first, op = run(bench, corner, at)
+    # one ngspice thread a run; JOBS runs at once
+    with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "4"))) as pool:
+        results = list(pool.map(lambda case: run(case[2], case[0], case[3]), cases))
+    for (corner, block, bench, at), (ran, missed, first, op) in zip(cases, results):
         if not ran:
             verdict = "did not run: " + first.split(": ", 1)[-1][:120]
         elif missed:

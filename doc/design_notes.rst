@@ -235,6 +235,137 @@ Operating point of the AC benches
    stepping at tt. A ``.nodeset`` of m, r and a at vref, where the reset
    leaves them, lets source stepping find it, so every AC bench carries one.
 
+Class-AB conveyor
+-----------------
+
+The conveyor that is signed off drives X from a class-AB stage. The first
+stage (a cascoded 24/0.35 um NMOS pair on 65 uA, with a cascoded PMOS mirror)
+drives the PMOS driver's gate g directly and the NMOS driver's gate nd through
+1 pF, while a 1.6 MOhm rhigh line holds nd at the gate of a 1/8 replica that
+carries Ibp, so both drivers add their gm at f0 and the driver idles at
+40 uA. The 100 fF compensation capacitor runs from X to the mirror's cascode
+source e4, a low-impedance node, so the pole splits without a zero in the right
+half plane. Full-scale copies of both drivers, turned round by 1:1 cascoded
+mirrors, give Z = -I(X). Figures in this section are from ``signoff sim`` on
+the schematic at the named corner, or from a probe deck, which says so.
+
+.. list-table:: Schematic figures of the class-AB conveyor
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - worst corner
+     - Run
+   * - Follower margin, degrees
+     - 73.0
+     - 61.7 (ff_hot)
+     - ``follower``
+   * - Transistor lag at 8 MHz, rad
+     - 0.0301
+     - 0.0401 (ss_cold)
+     - ``iccii_ac``
+   * - Transistor lag at 2 MHz, rad
+     - 0.0021
+     - 0.0049 (ff_cold)
+     - ``iccii_ac``
+   * - X resistance, Ohm
+     - 55
+     - 91 (ff_hot)
+     - ``iccii_ac``
+   * - pm_out, degrees
+     - 68.7
+     - 57.3 (ff_hot)
+     - ``loop``
+   * - Divider balance after the hold, mV
+     - 
+     - 0.0076 (ss_cold)
+     - ``divider``
+
+Lead resistors against the transistor lag
+   Each capacitor unit has its own rppd lead resistor, 4/1.22 um, 97 Ohm at
+   tt (probe deck). Its lead w Rl Cu is 0.039 rad at 8 MHz in the high range
+   and the same at f0/4 in the low range, where four units conduct, so it
+   scales with frequency as the conveyors' transistor lag does and cancels it
+   in both ranges. The always-on unit is 71.65 um square, 8 pF less the
+   0.3 pF that the conveyors, R3 and the wiring fix on n1 and n2, which the
+   ratio of 3.89 with four equal units gave. ``ac`` at tt then reads q_hi 4.97,
+   q_lo 4.35 and a ratio of 3.999.
+
+Pseudo-resistor chains and the operating point at ss_cold
+   With four 0.15/2 um pseudo-resistors in series from a to m, ``ac`` and
+   ``follower`` found no operating point at ss_cold: gmin and source stepping
+   failed and the transient fallback stopped on a timestep too small. Probe
+   decks on the ``ac`` deck's operating point showed that ideal 250 MOhm
+   resistors in place of the chains converge at once, while nodesets on every
+   chain node, ``.option rshunt``, ``noopiter``, a longer ``optran`` with a
+   supply ramp and an operating point taken with reset high all failed.
+   ``.option method=gear reltol=1e-4`` converged through the fallback, but to a
+   wrong point (divider 40 mV out of balance, f0 3.2 MHz). Two 0.15/4 um
+   devices in series, the same length in all, converge directly at every
+   corner and give the same filter figures at tt.
+
+High-frequency return ratio of the follower
+   The follower's return ratio stays near -2 dB from 0.4 to 1 GHz, and at
+   ff_cold it crossed unity a second time at 1 GHz (+0.16 dB) with the
+   four-device chains. A resistor in series with the compensation capacitor
+   (0.6, 1.1 and 2.1 kOhm of rppd) made it worse, down to -10.9 degrees at
+   ff_cold with 2.1 kOhm. With the two-device chains ``follower`` at ff_cold
+   reads 68.3 degrees with one crossing.
+
+Transistor lag over corners
+   The lag at 8 MHz spreads by 0.0100 rad from tt to ss_cold, at the edge of
+   the 0.01 rad budget, because the follower's crossing falls from 190 MHz at
+   tt to 146 MHz at ss_cold with the bias (``iccii_ac``). Three attempts are
+   recorded. The design as kept reads 0.0301 and 0.0401 rad. Z mirrors at
+   L 0.4 and 0.6 um in place of 0.5 and 0.75 um cut the lag to 0.0239 rad
+   at tt but widened the spread to 0.0108 rad. A tail of 16 units in place of
+   13 (80 uA) narrowed it to 0.0074 rad but took ``pm_out`` at ff_hot to
+   51.7 degrees and the follower's margin to 56.2 degrees. The row stays
+   listed with its figure in ``signoff/pending`` when it misses.
+
+Noise
+   ``noise`` at tt reads 30.3 pA/rtHz with this conveyor, against the
+   specification's 15. The breakdown by group from the same run is below, the
+   root sum of squares of its groups matching ngspice's total within 1%. It was
+   checked on R3 by hand: R3 is 12.45 kOhm at tt (probe deck on one 2.49 kOhm
+   unit), whose 4kT/R is 1.154 pA/rtHz, and since R3 sits across the input
+   node this is its input-referred share. ``.noise`` gives 1.149 pA/rtHz for
+   the five R3 segments together.
+
+   .. list-table:: Input-referred noise at f0 by group, schematic, ``noise`` at tt
+      :header-rows: 1
+
+      * - Group
+        - pA/rtHz
+      * - R1 to R4 and the lead resistors
+        - 4.0
+      * - vmid (mid-rail buffer)
+        - 4.3
+      * - Bias generator and mirror bank
+        - 1.3
+      * - Range switches
+        - 0.3
+      * - Input conveyor: X stage, Z path, divider, cascode bias
+        - 14.6, 8.1, 3.2, 0.4
+      * - Feedback conveyor: X stage, Z path, divider, cascode bias
+        - 14.9, 8.3, 3.3, 0.4
+      * - Output conveyor: X stage, Z path, divider, cascode bias
+        - 15.0, 7.5, 3.3, 0.7
+      * - Total
+        - 30.3
+
+   The X stage (pair, loads, cascodes and drivers) is the largest share in
+   every conveyor. Its noise voltage at X goes as the square root of 1/(a gm1),
+   and a gm1 is fixed by the follower's crossing and the 100 fF that X can
+   carry, so a quieter first stage needs a larger X capacitance, which T2 and
+   the 10 f0 row rule out, or more current than the power limit leaves. Three
+   conveyor designs are recorded against this row: the plain Miller stage
+   (27.9 pA/rtHz, but 48 degrees of follower margin at ff and 6.9 to 7.5 dB
+   at 10 f0), the feed-forward stage (25.4 pA/rtHz, dropped for its operating
+   point and Q of 8.3 at ff_hot) and this class-AB stage (30.3 pA/rtHz, every
+   other row met on the schematic). The row stays listed in
+   ``signoff/pending`` with its figure.
+
 Mid-rail buffer
 ---------------
 

@@ -34,10 +34,9 @@ whether it is met on the schematic or listed in ``signoff/pending``.
      - No capacitor on X. The lead is the on-resistance of each unit's ground
        switch, equal for every unit, so it scales with frequency in both
        ranges.
-     - ``ac`` and ``loop`` at every corner. Rows ``pm_*`` met on the
-       schematic. Row ``q_hi`` is missed at every corner (6.31 to 7.21) since
-       the switches were resized under T11, because the present conveyor's lag
-       is no longer cancelled (listed in ``signoff/pending``).
+     - ``ac`` and ``loop`` at every corner. Rows ``pm_*`` and ``q_hi`` met
+       on the schematic with the class-AB conveyor and the lead resistors of
+       T1 (``q_hi`` 4.56 to 5.65).
    * - R3
      - An input pair that compares Y or X with vmid sees 124 to 137 mV and
        compresses. Models gave HD3 of -20 to -33 dBc and a sustained
@@ -163,6 +162,201 @@ whether it is met on the schematic or listed in ``signoff/pending``.
        range, until the settling count ends.
      - Not built yet (``logic`` in ``signoff/pending``). The logic bench must
        check ``ready`` on the first clock after a request.
+
+Review of the first schematic
+-----------------------------
+
+The first schematic was reviewed from its netlists, its sign-off report and its
+``ac`` data (T1 to T8), and the revised plan was read again (T9 to T12; T6 and
+T11 are in the table above). Figures marked schematic are from ``signoff sim
+signoff/dogif.toml BENCH --corner CORNER --samples 0`` on the class-AB conveyor
+before it was drawn. The review of the conveyor's redesign follows in the next
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Q rested on cancelling the X capacitance copied to Z against 30 fF of
+       added lag and a 134 Ohm switch lead. Ron and the transistor lag move
+       over corners, so Q read 4.52 at tt and 6.03 at ss_cold, and 4.11 to
+       5.06 under mismatch.
+     - serious
+     - No capacitor added for lag. Each switch lead within 0.015 rad in its
+       own range, each conveyor's lag within 0.01 rad of tt, and the lag that
+       remains cancelled by a 97 Ohm lead resistor in series with every
+       capacitor unit, which scales with frequency in both ranges.
+     - Rows ``q_hi``, ``gain_hi``, ``gain_lo`` and their mismatch rows; own
+       rows ``sw_lead_hi``, ``sw_lead_lo``, ``lag_hi`` and ``lag_lo``. On the
+       schematic q_hi is 4.56 to 5.65. ``lag_hi`` spreads 0.0100 rad to
+       ss_cold, at its edge, and is listed in ``signoff/pending`` when the
+       sign-off run misses it.
+   * - T2
+     - About 1.1 pF on the output conveyor's X was copied to ``iout``: the
+       high range read -17.6 dB at 100 MHz against the ideal -35.7 dB, and
+       the two ranges' gains differed by 1.8 dB.
+     - serious
+     - A class-AB X stage with 100 fF of compensation to the mirror's cascode
+       source, a 45 fF divider and rhigh averaging lines. The X node carries
+       about 0.24 pF by a count of the netlist's capacitors and device drains,
+       the next conveyor's Y included.
+     - Own rows ``stop_hi`` and ``stop_lo`` at every corner: 4.3 to 4.9 dB and
+       0.6 to 0.7 dB from the ideal biquad on the schematic, against 6 dB.
+   * - T3
+     - Noise read 23.7 pA/rtHz. The divider's rppd lines gave 6.1 pA/rtHz a
+       conveyor, and a per-device breakdown looked implausible.
+     - serious
+     - Pseudo-resistor DC path (3 pA/rtHz a conveyor for the whole divider).
+       A breakdown by group that must add up to the ``.noise`` total, checked
+       on R3 by hand (1.154 against 1.149 pA/rtHz).
+     - ``noise`` prints each group. 30.3 pA/rtHz on the schematic, the X stage
+       about 15 pA/rtHz a conveyor. Three conveyor designs are recorded in the
+       design notes, and the row is listed in ``signoff/pending``.
+   * - T4
+     - The range ratio read 3.75 to 3.78 with 0.55 pF fixed on n1 and n2.
+     - moderate
+     - The always-on unit is 71.65 um square, 8 pF less the 0.3 pF fixed on
+       each node.
+     - ``f0_ratio`` and its mismatch row: 3.988 to 4.005 on the schematic.
+   * - T5
+     - ``pm_out`` read 57.5 degrees at ff_cold before layout.
+     - moderate
+     - The class-AB stage splits the poles at e4.
+     - ``pm_out`` on the extracted conveyor, and the conveyor's own ``pm``
+       from ``follower`` in ``signoff/iccii.toml``. Schematic: ``pm_out``
+       57.3 degrees at ff_hot, ``follower`` 61.7 to 74.5 degrees.
+   * - T7
+     - At ss, -40 C and 1.32 V with other mixer impedances no DC point was
+       found except by the transient fallback.
+     - moderate
+     - Nodesets of the divider nodes in every AC bench, and two 0.15/4 um
+       pseudo-resistors in series in place of four 0.15/2 um, which let
+       Newton converge at ss_cold where every stepping method had failed.
+     - ``make crossings`` records how each bench reached its DC point
+       (``crossings/results.md``).
+   * - T8
+     - ``make typical`` ran the mismatch samples and stopped at the first
+       missed row.
+     - minor
+     - It runs every main bench once at tt without samples, prints each
+       figure with its row, and fails only when a bench cannot run.
+     - The README's first command.
+   * - T9
+     - Compensation taken off X would leave X a pole of its own, and 55
+       degrees then costs at least 0.18 rad of lag.
+     - serious
+     - Pole splitting kept, with the capacitor on the cascode source, so the
+       follower crosses at 146 to 338 MHz and the lag at 8 MHz is 0.030 rad
+       at tt.
+     - ``follower``, ``loop`` and ``iccii_ac`` at every corner.
+   * - T10
+     - A fixed term counted in R3 misses the low range by four times.
+     - serious
+     - R3 and R4 are five units each with no correction. The lead resistors
+       are the only phase term, and they scale with frequency in both ranges.
+     - ``ac`` in both ranges: q_lo 4.10 to 4.60, gain_lo -0.86 to -0.14 dB on
+       the schematic.
+   * - T12
+     - A GOhm divider path cannot settle within the start-up hold.
+     - serious
+     - A reset switch shorts each pseudo-resistor and its image during the
+       hold.
+     - Own row ``divider_hold`` at every corner (0.0076 mV at ss_cold on the
+       schematic, limit 1 mV) and ``startup`` at every corner.
+
+Review of the conveyor's redesign
+---------------------------------
+
+The proposed input stage and X node (capacitive divider with a DC path quiet
+at f0, Miller compensation within 0.25 pF on X) were reviewed before they were
+designed in, from probe decks of single devices and passives on the kit's
+corner libraries and numpy models fed with their figures (U1 to U11). No
+transistor conveyor was simulated in that review. The conveyor that was then
+designed, the class-AB stage, was reviewed again on its schematic (V rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - With Miller compensation on X and 1 mS of pair gm the output
+       conveyor's follower had 27 to 31 degrees (model).
+     - serious
+     - Compensation from X to the mirror's cascode source e4, which splits
+       the poles with 100 fF and a 24/0.35 um pair on 65 uA.
+     - ``follower`` at every corner: 61.7 to 74.5 degrees on the schematic.
+   * - U2
+     - The rppd divider lines alone spent most of the 0.25 pF on X.
+     - serious
+     - rhigh lines (about 11 fF at their end) and 45 fF divider capacitors.
+     - Own rows ``stop_hi`` and ``stop_lo``.
+   * - U3
+     - A follower slow enough to be stable brings back the lag of T9.
+     - serious
+     - The class-AB stage crosses at 146 to 338 MHz at every corner.
+     - Own rows ``lag_hi`` and ``lag_lo``, and ``q_hi`` at every corner.
+   * - U4
+     - The X noise line of 4 pA/rtHz a conveyor needs about 4.4 mS of pair
+       gm and breaks the power limit.
+     - serious
+     - Not met. Stability, Q and the 10 f0 row were kept, as the review
+       advised, and the noise row is listed with its analysis.
+     - ``noise``: the X stage gives about 15 pA/rtHz a conveyor on the
+       schematic.
+   * - U5
+     - The Z path alone reaches 8 pA/rtHz a conveyor, 15.3 pA/rtHz for the
+       filter with resistors and vmid.
+     - serious
+     - Not met. Full-scale copies at 40 uA are kept for HD3.
+     - ``noise``: the Z path gives 7.5 to 8.3 pA/rtHz a conveyor.
+   * - U6
+     - The divider DC path misses its 0.5 pA/rtHz line.
+     - minor
+     - Carried in the budget: about 3.2 pA/rtHz a conveyor for the whole
+       divider, lines and image included.
+     - ``noise``, divider groups.
+   * - U7
+     - A replica of another geometry gives 130 times the pseudo-resistor's
+       intended conductance.
+     - serious
+     - The replica is of the pseudo-resistor's length (16/2 um against
+       0.15/4 um devices) and is fed 20 nA.
+     - ``noise``, divider groups, and ``divider``.
+   * - U8
+     - A 32/0.25 um pair leaves the tail without headroom at ss_cold.
+     - serious
+     - Pair at 24/0.35 um over a 104/1 um tail.
+     - ``follower``, ``ac`` and ``startup`` at ss_cold.
+   * - U9
+     - The AC benches may take a wrong operating point without an error.
+     - serious
+     - Nodesets of m, r and a at vref in every AC bench, ``ac`` prints the
+       divider balance at its DC point, and the pseudo-resistor chains were
+       changed so that Newton converges at ss_cold. The one method that
+       converged through the transient fallback gave a wrong point, which
+       the balance row catches (design notes, Class-AB conveyor).
+     - Own row ``divider_dc`` at every corner, and the crossings table.
+   * - U10
+     - The benches release reset at 28 us while the logic holds longer.
+     - minor
+     - The logic's counts come from the drawn filter's settling.
+     - ``tone`` with the logic through d_cosim, not built yet.
+   * - U11
+     - The rppd lines' real part costs 5% of Q.
+     - minor
+     - rhigh lines, about 1 uS at 8 MHz.
+     - ``ac`` q_hi and q_lo.
 
 Minor findings
 --------------

@@ -12,9 +12,13 @@ from . import MeasureError, cli, rawfile
 
 CONVEYORS = ("in", "fb", "out")
 
-# roles inside a conveyor, by device name
-DIVIDER = r"xr[yx]\d+|xmp[mr]\d+|xmpr|xmrep|xmr[mr]"
-FIRST_STAGE = r"xmt|xm[1-4]c?|xmbpb|xmncn|xrcn"
+# roles inside a conveyor, by the schematic's device names
+DIVIDER = r"xc[yx]|xcr\d|xr[yx]\d+|xmp[mr]\d+|xmpr|xmrep|xmr[mr]"
+X_STAGE = r"xmt|xm[1-4]c?|xmbn|xcibn|xmbpb|xmncn|xrcn|xccn|xcc|xmpxc?|xmnxc?|xmbpc|xm6c?|xrb\d|xccp"
+Z_PATH = r"xm(nc|ncc|pc|pcc|pd|pdc|pz|pzc|nd|ndc|nz|nzc)"
+CASCODE_BIAS = r"xmbp|xmbpa|xmna|xrbn|xmbna|xmpa|xrbp"
+# An extracted conveyor has Magic's device names, so it is one group of its own.
+EXTRACTED = r"x\d+"
 
 GROUPS = [
     ("resistors", r"xdogif\.xcore\.(xr[1-4][a-z]?|xrl\w+)"),
@@ -27,8 +31,10 @@ GROUPS = [
 for conveyor in CONVEYORS:
     GROUPS += [
         (f"{conveyor}_divider", rf"xdogif\.xcore\.x{conveyor}\.({DIVIDER})"),
-        (f"{conveyor}_x", rf"xdogif\.xcore\.x{conveyor}\.({FIRST_STAGE})"),
-        (f"{conveyor}_z", rf"xdogif\.xcore\.x{conveyor}\..+"),
+        (f"{conveyor}_x", rf"xdogif\.xcore\.x{conveyor}\.({X_STAGE})"),
+        (f"{conveyor}_z", rf"xdogif\.xcore\.x{conveyor}\.({Z_PATH})"),
+        (f"{conveyor}_cascodes", rf"xdogif\.xcore\.x{conveyor}\.({CASCODE_BIAS})"),
+        (f"{conveyor}_cell", rf"xdogif\.xcore\.x{conveyor}\.({EXTRACTED})"),
     ]
 
 # the sum of the groups must match ngspice's total this closely
