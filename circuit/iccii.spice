@@ -118,6 +118,4 @@ Cw_z z vss 5f
 Cw_pdg pdg vss 3f
 Cw_ndg ndg vss 3f
 
-* averaging-line nodes start at mid-rail, where the reset leaves them
-.nodeset v(ly1)={vref} v(ly2)={vref} v(ly3)={vref} v(lx1)={vref} v(lx2)={vref} v(lx3)={vref}
 .ends iccii

@@ -47,12 +47,13 @@ def operating_point(folder):
 
 def run(bench, corner, at=None):
     folder = OUT / f"{bench}_{corner}" if at is None else OUT / f"{bench}_{corner}_{at.replace('=', '').replace(',', '_')}"
-    extra = [] if at is None else ["--at", at]
+    # one --at for each parameter
+    extra = [] if at is None else [word for part in at.split(",") for word in ("--at", part)]
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(folder), *extra],
                           cwd=ROOT, capture_output=True, text=True)
     lines = done.stdout.splitlines()
     first = lines[0] if lines else done.stderr.strip()
-    ran = re.match(rf"{re.escape(bench)} {corner}: [A-Za-z0-9_]+=", first) is not None
+    ran = re.match(rf"{re.escape(bench)} {corner}[^:]*: [A-Za-z0-9_]+=", first) is not None
     missed = [line for line in lines if line.startswith("row ") and ", met" not in line]
     return ran, missed, first, operating_point(folder)
 
