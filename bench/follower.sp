@@ -16,12 +16,14 @@ Cnext z vhalf_z 1p
 Vnext vhalf_z 0 {vref}
 
 * Y on n2: 8 pF and R3
+* R3 returns to the stiff mid-rail node, not vmid. With Y and X both on vmid, Newton found no
+* operating point at four corners and the transient fallback left vmid 30 to 70 mV low.
 XC2 y 0 cap_cmim w=73.03u l=73.03u
 XR3a y r3a 0 rppd w=1u l=9.42u b=0
 XR3b r3a r3b 0 rppd w=1u l=9.42u b=0
 XR3c r3b r3c 0 rppd w=1u l=9.42u b=0
 XR3d r3c r3d 0 rppd w=1u l=9.42u b=0
-XR3e r3d vmid 0 rppd w=1u l=9.42u b=0
+XR3e r3d vhalf_z 0 rppd w=1u l=9.42u b=0
 
 * X load: R4 and the feedback conveyor with its own loads
 XR4a x r4a 0 rppd w=1u l=9.42u b=0
