@@ -17,13 +17,13 @@ Xmbn ibn ibn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=
 XCibn ibn vss cap_cmim w=36.51u l=36.51u                                                 $ 2 pF: filters the bias line noise
 Xmbp ibp ibp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u     $ PMOS bias unit
 
-* cascode gates: diode plus 49 kOhm gives Vgs + 0.25 V, the cascodes' headroom
+* cascode gates: a diode over a resistor, Vgs plus the drop, for the main devices' Vds
 Xmbpa vbnc ibp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u   $ copies Ibp
 Xmna vbnc vbnc bnb vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u      $ narrow: Vgs above the NMOS cascodes'
-XRbn bnb vss vss rppd w=0.5u l=85u b=0                                                   $ 49 kOhm
+XRbn bnb vss vss rppd w=0.5u l=110u b=0                                                  $ 56 kOhm: mnx out of triode at ss_cold
 Xmbna vbpc ibn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ copies Ibn
 Xmpa vbpc vbpc bpb vdd sg13_lv_pmos w=1.75u l=0.25u as=0.595p ad=0.595p ps=4.18u pd=4.18u  $ narrow PMOS diode
-XRbp vdd bpb vss rppd w=0.5u l=85u b=0                                                   $ 49 kOhm
+XRbp vdd bpb vss rppd w=0.5u l=85u b=0                                                   $ 43 kOhm: m4c kept in saturation at ff_hot
 
 * input pair: 13 units of tail, 65 uA at tt; 24/0.35 for gm at the divider's low-capacitance gates
 Xmt tail ibn vss vss sg13_lv_nmos w=104u l=1u ng=26 as=20.96p ad=19.76p ps=122.48u pd=113.88u  $ 13 x mbn
@@ -58,7 +58,7 @@ XRx4 lx3 a vss rhigh w=0.5u l=92u b=0
 
 * pseudo-resistors a-m and vmid-r, gates from a replica at vmid: GOhm at f0, far below 0.1 uS
 Xmpr gr ibp vdd vdd sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u            $ about 20 nA into the replica
-Xmrep gr gr vmid vss sg13_lv_nmos w=16u l=2u ng=4 as=3.64p ad=3.04p ps=21.82u pd=17.52u        $ wide: gr just above threshold
+Xmrep gr gr vmid vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u        $ pseudo-resistors' length, wide
 Xmpm1 a gr pm1 vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u              $ two in series, least width
 Xmpm2 pm1 gr m vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xmpr1 vmid gr pr1 vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u           $ same path on the image side
@@ -82,19 +82,20 @@ XRb3 nbl2 nbl3 vss rhigh w=0.5u l=100u b=0
 XRb4 nbl3 nbl4 vss rhigh w=0.5u l=100u b=0
 XRb5 nbl4 nbl5 vss rhigh w=0.5u l=100u b=0
 XRb6 nbl5 nd vss rhigh w=0.5u l=100u b=0
+Xmrb nb reset nd vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u          $ holds nd at nb during the hold
 XCcp nd g cap_cmim w=25.8199u l=25.8199u                                                  $ 1 pF: g to the NMOS gate, 20 x its Cgs
 
 * X driver, cascoded both ways so the Z copies see the same Vds
 Xmpx px g vdd vdd sg13_lv_pmos w=10u l=0.18u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u     $ 40 uA, short for a fast Miller pole
 Xmpxc x vbpc px vdd sg13_lv_pmos w=10u l=0.25u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
 Xmnxc x vbnc nx vss sg13_lv_nmos w=4.32u l=0.25u ng=4 as=1.1448p ad=0.8208p ps=8.6u pd=5.84u
-Xmnx nx nd vss vss sg13_lv_nmos w=4.32u l=0.18u ng=4 as=1.1448p ad=0.8208p ps=8.6u pd=5.84u   $ 8 x m6
+Xmnx nx nd vss vss sg13_lv_nmos w=4.32u l=0.18u ng=8 as=0.9828p ad=0.8208p ps=9.04u pd=7.36u   $ 8 fingers of m6
 
 * compensation: 100 fF from the mirror's cascode source e4 to X (current-buffered Miller)
 XCc e4 x cap_cmim w=8.165u l=8.165u
 
 * full-scale copies of the driver, cascoded as the driver
-Xmnc nc nd vss vss sg13_lv_nmos w=4.32u l=0.18u ng=4 as=1.1448p ad=0.8208p ps=8.6u pd=5.84u    $ = mnx
+Xmnc nc nd vss vss sg13_lv_nmos w=4.32u l=0.18u ng=8 as=0.9828p ad=0.8208p ps=9.04u pd=7.36u    $ = mnx
 Xmncc pdg vbnc nc vss sg13_lv_nmos w=4.32u l=0.25u ng=4 as=1.1448p ad=0.8208p ps=8.6u pd=5.84u
 Xmpc pc g vdd vdd sg13_lv_pmos w=10u l=0.18u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u         $ = mpx
 Xmpcc ndg vbpc pc vdd sg13_lv_pmos w=10u l=0.25u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u

@@ -14,7 +14,7 @@ CONVEYORS = ("in", "fb", "out")
 
 # roles inside a conveyor, by the schematic's device names
 DIVIDER = r"xc[yx]|xcr\d|xr[yx]\d+|xmp[mr]\d+|xmpr|xmrep|xmr[mr]"
-X_STAGE = r"xmt|xm[1-4]c?|xmbn|xcibn|xmbpb|xmncn|xrcn|xccn|xcc|xmpxc?|xmnxc?|xmbpc|xm6c?|xrb\d|xccp"
+X_STAGE = r"xmt|xm[1-4]c?|xmbn|xcibn|xmbpb|xmncn|xrcn|xccn|xcc|xmpxc?|xmnxc?|xmbpc|xm6c?|xrb\d|xccp|xmrb"
 Z_PATH = r"xm(nc|ncc|pc|pcc|pd|pdc|pz|pzc|nd|ndc|nz|nzc)"
 CASCODE_BIAS = r"xmbp|xmbpa|xmna|xrbn|xmbna|xmpa|xrbp"
 # An extracted conveyor has Magic's device names, so it is one group of its own.
