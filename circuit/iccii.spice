@@ -36,10 +36,10 @@ Xm3c d vbpc e3 vdd sg13_lv_pmos w=12u l=0.25u ng=6 as=2.88p ad=2.28p ps=18.88u p
 Xm4 e4 d vdd vdd sg13_lv_pmos w=6u l=0.25u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 Xm4c g vbpc e4 vdd sg13_lv_pmos w=12u l=0.25u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u      $ e4: low-impedance node for Cc
 
-* pair cascode gate, a diode on the tail plus 33 kOhm
+* pair cascode gate, a diode on the tail plus 30 kOhm
 Xmbpb vcn ibp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xmncn vcn vcn rcn vss sg13_lv_nmos w=1.66u l=0.25u as=0.5644p ad=0.5644p ps=4u pd=4u
-XRcn rcn tail vss rppd w=0.5u l=58u b=0                                                  $ 33 kOhm: pair Vds at the tail's common mode
+XRcn rcn tail vss rppd w=0.5u l=58u b=0                                                  $ 30 kOhm: pair Vds at the tail's common mode
 XCcn vcn tail cap_cmim w=25.82u l=25.82u                                                 $ 1 pF: vcn follows the tail
 
 * divider: m sits halfway between y and xs; the ratio is set by two matched 45 fF cmim

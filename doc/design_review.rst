@@ -358,6 +358,109 @@ designed, the class-AB stage, was reviewed again on its schematic (V rows).
      - rhigh lines, about 1 uS at 8 MHz.
      - ``ac`` q_hi and q_lo.
 
+Review of the class-AB conveyor
+-------------------------------
+
+The class-AB conveyor was reviewed on its schematic before it was drawn, from
+the project's benches and probe decks at the corners (V1 to V11). Figures
+after a fix are from ``signoff sim`` on the schematic with the fix, or from a
+probe deck of the ``ac`` deck's operating point, which says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ``noise`` at tt reads 30.35 pA/rtHz. The pair and its 6/0.25 um PMOS
+       loads (flicker corner 5 MHz) reach X multiplied by the divider's noise
+       gain of about 2.7.
+     - blocking
+     - Not fixed. A smaller noise gain needs a larger Cx, which the X budget
+       and the 10 f0 row forbid, or more first-stage current than the power
+       limit leaves.
+     - ``noise``, listed in ``signoff/pending`` with its breakdown.
+   * - V2
+     - The follower's gain margin is 2.5 to 3.4 dB near 700 MHz, with
+       8.9 dB of closed-loop peaking at tt, and 20 fF more on e4 takes it to
+       1.1 dB.
+     - blocking for layout
+     - Partly. With the bias changes of V3 the margin reads 3.3 dB at tt and
+       6.2 dB at ff_hot (``follower``). Twice the width in m3c and m4c gives
+       1 dB more with 20 fF on e4 but costs 7 degrees of phase margin at
+       ff_hot, so it was not taken. The layout keeps e4 short.
+     - ``follower`` and ``pm_out`` on the extracted conveyor.
+   * - V3
+     - The NMOS driver and its copy sat 71 mV below saturation at ss_cold, and
+       the mirror's output cascode m4c is in triode at ff_hot.
+     - major
+     - The NMOS cascode gate's resistor went from 43 to 56 kOhm. A probe deck
+       of the ``ac`` operating point puts mnx 8 mV below saturation at
+       ss_cold and 21 mV above at tt. m4c stays 42 mV short at ff_hot, where
+       m4 and m4c need 0.447 V of the 0.466 V below g.
+     - ``iccii_ac`` (rx, rz, lag) at every corner. The lag's spread to
+       ss_cold fell from 0.0100 to 0.0091 rad.
+   * - V4
+     - The lag is 0.030 rad at 8 MHz but only 0.002 rad at 2 MHz, so the lead
+       resistors over-cancel in the low range: q_lo 4.35 at tt.
+     - major
+     - Not changed. q_lo stays within 4.10 to 4.60 at the five corners and
+       gain_lo within -0.86 to -0.14 dB.
+     - ``gain_lo`` and its mismatch row, own row ``lag_lo``.
+   * - V5
+     - The follower bench reached its operating point by the transient
+       fallback at four corners, with vmid 66 mV low at ss_cold.
+     - major
+     - R3 in the follower bench returns to the stiff mid-rail node. Newton
+       now converges at all five corners, and ss_cold's crossing reads
+       203 MHz, not 93 MHz.
+     - ``follower`` at every corner; ``crossings/results.md`` records how
+       each bench reached its DC point.
+   * - V6
+     - At power-up the NMOS driver's gate is kicked 0.77 V below its bias and
+       recovers with a 5 us time constant, so the driver is still settling
+       when the hold ends at ss_cold.
+     - major
+     - A 0.3/0.13 um switch holds nd at nb during reset.
+     - ``startup`` at ss_cold reads +0.85 dB against +0.60 dB from ``ac``
+       (+1.45 against +1.00 dB before).
+   * - V7
+     - The pseudo-resistors' replica was 2 um long against 4 um devices.
+     - major
+     - The replica is 16/4 um. The divider's noise group did not fall
+       (3.5 pA/rtHz a conveyor at tt).
+     - ``noise``, divider groups; own rows ``divider_hold`` and
+       ``divider_dc``.
+   * - V8
+     - The output conveyor's X leaves about 60 fF for layout before the
+       10 f0 row fails.
+     - major
+     - The layout keeps x short.
+     - Own row ``stop_hi`` on the extracted cells.
+   * - V9
+     - 1 fF of coupling onto the 45 fF divider moves the conveyor's gain by
+       2.2%.
+     - major for layout
+     - The four divider units are one common-centroid group.
+     - Own row ``iccii_x_gain`` on the extracted conveyor.
+   * - V10
+     - The driver idled 9% (tt) to 16% (ss_cold) above 8 times Ibp, because
+       m6 is one 0.54 um finger and mnx had 1.08 um fingers.
+     - minor
+     - mnx and mnc are eight 0.54 um fingers. The probe deck reads 41.05 uA
+       at tt against 8 x 5.08 uA.
+     - ``power``.
+   * - V11
+     - The offset at X was estimated at about 6 mV sigma, not simulated.
+     - minor
+     - The mismatch rows run 20 samples at tt.
+     - ``f0_ratio_mismatch``, ``q_hi_mismatch``, ``gain_hi_mismatch``,
+       ``gain_lo_mismatch`` and ``hd3_mismatch``.
+
 Minor findings
 --------------
 
