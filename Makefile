@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/dogif.toml
 TYPICAL := ac hd3 noise power loop midloop startup tone divider follower
 
-CELLS := swbank biasmir
+CELLS := swbank biasmir iccii
 
 .PHONY: all setup sizing layout rules pictures typical crossings test signoff clean
 

@@ -109,15 +109,6 @@ Xmnz nzm ndg vss vss sg13_lv_nmos w=8.1u l=0.75u ng=8 as=1.8428p ad=1.539p ps=13
 Xmndc ndg vbnc ndm vss sg13_lv_nmos w=16.2u l=0.75u ng=8 as=3.6855p ad=3.078p ps=23.89u pd=19.24u
 Xmnzc z vbnc nzm vss sg13_lv_nmos w=16.2u l=0.75u ng=8 as=3.6855p ad=3.078p ps=23.89u pd=19.24u
 
-* wire load estimates, until the cell is drawn
-Cw_g g vss 3f
-Cw_m m vss 3f
-Cw_x x vss 5f
-Cw_nd nd vss 3f
-Cw_z z vss 5f
-Cw_pdg pdg vss 3f
-Cw_ndg ndg vss 3f
-
 * averaging-line nodes start at mid-rail, where the reset leaves them
 .nodeset v(ly1)={vref} v(ly2)={vref} v(ly3)={vref} v(lx1)={vref} v(lx2)={vref} v(lx3)={vref}
 .ends iccii

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the DOGIF range switch bank and bias mirror bank as GDS from the kit's device cells."""
+"""Draws the DOGIF conveyor, range switch bank and bias mirror bank as GDS from the kit's device cells."""
 import argparse
 import json
 import math
@@ -35,6 +35,45 @@ MIRROR_NMOS = (2.0, 16.0, 1)
 MIRROR_PMOS_OUTPUTS = ["ibn_in", "ibn_fb", "ibn_out", "ibn_mid"]
 MIRROR_NMOS_OUTPUTS = ["ibp_in", "ibp_fb", "ibp_out"]
 FILTER_CAP_SIDE = 51.6
+
+# conveyor sizes, as in circuit/iccii.spice: finger width, length and fingers; a copy,
+# a mirror's other side or the pair's other half is drawn as the device named here
+CONVEYOR = {
+    "mbn": (4.0, 1.0, 2),  # and mbna
+    "mt": (4.0, 1.0, 26),
+    "mbp": (2.0, 1.0, 2),  # and mbpa, mbpb, mbpc
+    "mpa": (1.75, 0.25, 1),
+    "mna": (1.5, 0.5, 1),
+    "mncn": (1.66, 0.25, 1),
+    "mpr": (0.3, 20.0, 1),
+    "m1": (2.0, 0.35, 12),
+    "m1c": (2.1, 0.25, 6),
+    "m3": (2.0, 0.25, 3),
+    "m3c": (2.0, 0.25, 6),
+    "mrep": (4.0, 2.0, 4),
+    "mpm": (0.15, 4.0, 1),  # and the other three pseudo-resistor devices
+    "mrm": (0.15, 0.13, 1),
+    "m6": (0.54, 0.18, 1),
+    "m6c": (0.54, 0.25, 1),
+    "mnx": (1.08, 0.18, 4),
+    "mnxc": (1.08, 0.25, 4),
+    "mpx": (1.25, 0.18, 8),
+    "mpxc": (1.25, 0.25, 8),
+    "mpd": (1.93, 0.5, 8),
+    "mpdc": (2.4, 0.5, 8),
+    "mnd": (1.0125, 0.75, 8),
+    "mndc": (2.025, 0.75, 8),
+}
+# segment lengths, all 0.5 um wide
+BIAS_RESISTOR = 85.0  # Rbn, Rbp
+CASCODE_RESISTOR = 58.0  # Rcn
+AVERAGING_SEGMENT = 92.0  # Ry1-4, Rx1-4
+GATE_LINE_SEGMENT = 100.0  # Rb1-6
+# cmim sides
+DIVIDER_CAP_SIDE = 5.4772  # Cy, Cx, Cr1, Cr2
+MILLER_CAP_SIDE = 8.165  # Cc
+COUPLING_CAP_SIDE = 25.8199  # Ccp, Ccn
+BIAS_CAP_SIDE = 36.51  # Cibn
 
 # layers
 ACTIV = (1, 0)
@@ -241,6 +280,24 @@ def interleaved_island(devices, kind, finger, length, units, source, dummy):
     return finger_island(devices, kind, finger, length, *finger_plan(pairs, source, dummy=dummy))
 
 
+def closed_island(devices, kind, finger, length, gates, strips):
+    """An island with a dummy finger at each end whose gate and strips take the net of the
+    end strip, so that it is shorted whether that strip is a rail or a drain."""
+    return finger_island(devices, kind, finger, length, [strips[0], *gates, strips[-1]],
+                         [strips[0], *strips, strips[-1]])
+
+
+def pair_islands(devices, kind, finger, length, gate, units, rail):
+    """Units of one gate whose sources differ, as islands of two fingers around their drain
+    in common-centroid order, with a dummy shorted to the rail at each end of the row;
+    units are (drain, source, fingers)."""
+    dummy = finger_island(devices, kind, finger, length, [rail], [rail, rail])
+    order = interleave([((drain, source), gate, fingers) for drain, source, fingers in units])
+    islands = [finger_island(devices, kind, finger, length, [gate, gate], [source, drain, source])
+               for _, (drain, source) in order]
+    return [dummy, *islands, dummy]
+
+
 def row_block(name, devices, islands, gate_buses, strip_buses, bulk, well):
     """A row of islands with gate contacts and buses above, strip buses below and a tie
     bar under the bulk bus, which is the lowest."""
@@ -284,8 +341,12 @@ def row_block(name, devices, islands, gate_buses, strip_buses, bulk, well):
             via1(cell, xc, gate_y[net])
             reach["gate", net].append(xc)
 
-        # source and drain strips
+        # source and drain strips; a strip without a net joins only its own fingers, and on
+        # a narrow finger its Metal1 is lengthened to the 0.09 um2 that M1.d asks
         for strip, net in zip(strips, island.strips):
+            if net is None:
+                rect(cell, METAL1, offset + strip[0], min(strip[1], strip[3] - 0.6), offset + strip[2], strip[3])
+                continue
             xc = offset + (strip[0] + strip[2]) / 2
             rect(cell, METAL1, offset + strip[0], strip[1], offset + strip[2], strip_y[net])
             via1(cell, xc, strip_y[net])
@@ -424,39 +485,50 @@ def cap_row(name, devices, width, length, pattern, plates):
 
 # resistors
 
-def resistor_chain(name, devices, kind, width, length, segments, start, end):
-    """Straight rppd or rhigh segments side by side, joined in series at alternate ends by
-    Metal1; the chain's start gets a Metal2 bus below it, its end one below or above."""
+def resistor_row(name, devices, chains, width=0.5):
+    """Chains of straight rppd or rhigh segments side by side, each chain joined in series by
+    Metal1 at alternate ends. A chain is (kind, length, nodes), nodes naming the n + 1 points
+    along its n segments, None for a joint that is not brought out. Each named point drops
+    on Metal1 to a Metal2 bus of its own below the row, or above it for a point at the top."""
     cell = gdstk.Cell(name)
-    body = devices.get(kind, w=f"{snap(width)}u", l=f"{snap(length)}u", b=0, ps="0.18u")
-    pads = shapes(body, METAL1)
-    if len(pads) != 2:
-        sys.exit(f"{kind}: {len(pads)} contact pads drawn, 2 expected")
-    low, high = pads
-    # The GDS needs EXTBlock on both resistors and nSD on rhigh, which Magic's own
-    # generator leaves out. The kit's PCells draw them, and a body without them
-    # stops the drawing.
-    markers = [EXTBLOCK, NSD] if kind == "rhigh" else [EXTBLOCK]
-    missing = [layer for layer in markers if not shapes(body, layer)]
-    if missing:
-        sys.exit(f"{kind}: the device cell has nothing on {missing}")
     pitch = snap(width + RESISTOR_GAP)
-    for k in range(segments):
-        cell.add(gdstk.Reference(body, (k * pitch, 0)))
-    for k in range(segments - 1):
-        pad = high if k % 2 == 0 else low
-        rect(cell, METAL1, k * pitch + pad[0], pad[1], (k + 1) * pitch + pad[2], pad[3])
+    points = []  # (net, x, pad box, top)
+    x = 0.0
+    for kind, length, nodes in chains:
+        body = devices.get(kind, w=f"{snap(width)}u", l=f"{snap(length)}u", b=0, ps="0.18u")
+        pads = shapes(body, METAL1)
+        if len(pads) != 2:
+            sys.exit(f"{kind}: {len(pads)} contact pads drawn, 2 expected")
+        # The GDS needs EXTBlock on both resistors and nSD on rhigh, which Magic's own
+        # generator leaves out. The kit's PCells draw them, and a body without them
+        # stops the drawing.
+        markers = [EXTBLOCK, NSD] if kind == "rhigh" else [EXTBLOCK]
+        missing = [layer for layer in markers if not shapes(body, layer)]
+        if missing:
+            sys.exit(f"{kind}: the device cell has nothing on {missing}")
+
+        # point k lies at the top of the chain for odd k, at the bottom for even k
+        segments = len(nodes) - 1
+        for k in range(segments):
+            cell.add(gdstk.Reference(body, (x + k * pitch, 0)))
+        for k, net in enumerate(nodes):
+            pad = pads[k % 2]
+            if 0 < k < segments:
+                rect(cell, METAL1, x + (k - 1) * pitch + pad[0], pad[1], x + k * pitch + pad[2], pad[3])
+                middle = x + (k - 0.5) * pitch
+            else:
+                middle = x + min(k, segments - 1) * pitch
+            if net:
+                points.append((net, snap(middle + (pad[0] + pad[2]) / 2), pad, k % 2 == 1))
+        x += segments * pitch + RESISTOR_GAP
 
     block = Block(cell)
-    last = (segments - 1) * pitch
-    below = snap(low[1] - 0.8)
-    ends = [(start, 0.0, low, below)]
-    if segments % 2:
-        ends.append((end, last, high, snap(high[3] + 0.8)))
-    else:
-        ends.append((end, last, low, snap(below - BUS_PITCH)))
-    for net, dx, pad, y in ends:
-        xc = dx + (pad[0] + pad[2]) / 2
+    low = min(pad[1] for _, _, pad, top in points if not top)
+    high = max(pad[3] for _, _, pad, top in points if top) if any(top for *_, top in points) else 0
+    levels = {}
+    for net, xc, pad, top in points:
+        count = sum(1 for _, side in levels if side == top)
+        y = levels.setdefault((net, top), snap(high + 0.8 + BUS_PITCH * count) if top else snap(low - 0.8 - BUS_PITCH * count))
         rect(cell, METAL1, xc - 0.15, min(y, pad[1]), xc + 0.15, max(y, pad[3]))
         via1(cell, xc, y)
         rect(cell, METAL2, xc - 0.3, y - BUS_WIDTH / 2, xc + 0.3, y + BUS_WIDTH / 2)
@@ -639,14 +711,116 @@ def biasmir(devices):
     return assembly
 
 
+# conveyor
+
+CONVEYOR_PORTS = ["y", "x", "xs", "z", "vmid", "ibn", "ibp", "reset", "vdd", "vss"]
+
+
+def conveyor_rows(devices):
+    """The device rows from top to bottom: (name, kind, islands, guarded)."""
+    def size(name):
+        return CONVEYOR[name][:2]
+
+    fingers = {name: value[2] for name, value in CONVEYOR.items()}
+    loads = finger_plan([("d", "e4"), ("d", "e3")], "vdd", start=("d", "e3"), end=("d", "e4"))
+    return [
+        ("bias_p", "pmos", [
+            interleaved_island(devices, "pmos", *size("mbp"), [(drain, "ibp", fingers["mbp"]) for drain in ("ibp", "vbnc", "vcn", "nb")], "vdd", "vdd"),
+            finger_island(devices, "pmos", *size("mpa"), ["vbpc"], ["bpb", "vbpc"]),
+            finger_island(devices, "pmos", *size("mpr"), ["ibp"], ["vdd", "gr"])], False),
+        ("load", "pmos", [closed_island(devices, "pmos", *size("m3"), *loads)], False),
+        ("load_cascode", "pmos", pair_islands(devices, "pmos", *size("m3c"), "vbpc", [("d", "e3", fingers["m3c"]), ("g", "e4", fingers["m3c"])], "vdd"), False),
+        ("driver_p", "pmos", [interleaved_island(devices, "pmos", *size("mpx"), [("px", "g", fingers["mpx"]), ("pc", "g", fingers["mpx"])], "vdd", "vdd")], False),
+        ("driver_p_cascode", "pmos", pair_islands(devices, "pmos", *size("mpxc"), "vbpc", [("x", "px", fingers["mpxc"]), ("ndg", "pc", fingers["mpxc"])], "vdd"), False),
+        ("mirror_p", "pmos", [interleaved_island(devices, "pmos", *size("mpd"), [("pdm", "pdg", fingers["mpd"]), ("pzm", "pdg", fingers["mpd"])], "vdd", "vdd")], False),
+        ("mirror_p_cascode", "pmos", pair_islands(devices, "pmos", *size("mpdc"), "vbpc", [("pdg", "pdm", fingers["mpdc"]), ("z", "pzm", fingers["mpdc"])], "vdd"), False),
+        ("mirror_n_cascode", "nmos", pair_islands(devices, "nmos", *size("mndc"), "vbnc", [("ndg", "ndm", fingers["mndc"]), ("z", "nzm", fingers["mndc"])], "vss"), False),
+        ("mirror_n", "nmos", [interleaved_island(devices, "nmos", *size("mnd"), [("ndm", "ndg", fingers["mnd"]), ("nzm", "ndg", fingers["mnd"])], "vss", "vss")], False),
+        ("driver_n_cascode", "nmos", [
+            *pair_islands(devices, "nmos", *size("mnxc"), "vbnc", [("x", "nx", fingers["mnxc"]), ("pdg", "nc", fingers["mnxc"])], "vss"),
+            closed_island(devices, "nmos", *size("m6c"), ["vbnc"], ["n6", "nb"])], False),
+        ("driver_n", "nmos", [
+            interleaved_island(devices, "nmos", *size("mnx"), [("nx", "nd", fingers["mnx"]), ("nc", "nd", fingers["mnx"])], "vss", "vss"),
+            closed_island(devices, "nmos", *size("m6"), ["nb"], ["vss", "n6"])], False),
+        ("pair_cascode", "nmos", [
+            *pair_islands(devices, "nmos", *size("m1c"), "vcn", [("d", "f1", fingers["m1c"]), ("g", "f2", fingers["m1c"])], "vss"),
+            finger_island(devices, "nmos", *size("mncn"), ["vcn"], ["rcn", "vcn"]),
+            finger_island(devices, "nmos", *size("mna"), ["vbnc"], ["bnb", "vbnc"])], False),
+        ("pair", "nmos", [interleaved_island(devices, "nmos", *size("m1"), [("f1", "m", fingers["m1"]), ("f2", "r", fingers["m1"])], "tail", "tail")], True),
+        ("pseudo", "nmos", [
+            finger_island(devices, "nmos", *size("mrm"), ["reset"], ["a", "m"]),
+            finger_island(devices, "nmos", *size("mpm"), ["gr", "gr"], ["a", None, "m"]),
+            finger_island(devices, "nmos", *size("mpm"), ["gr", "gr"], ["vmid", None, "r"]),
+            finger_island(devices, "nmos", *size("mrm"), ["reset"], ["vmid", "r"]),
+            finger_island(devices, "nmos", *size("mrep"), *finger_plan([("gr", "gr")] * (fingers["mrep"] // 2), "vmid"))], True),
+        ("bias_n", "nmos", [interleaved_island(devices, "nmos", *size("mbn"), [("ibn", "ibn", fingers["mbn"]), ("vbpc", "ibn", fingers["mbn"]), ("tail", "ibn", fingers["mt"])], "vss", "vss")], False),
+    ]
+
+
+def iccii(devices):
+    rows = conveyor_rows(devices)
+    devices.make()
+
+    blocks = {}
+    for name, kind, islands, ring in rows:
+        well = kind == "pmos"
+        rail = "vdd" if well else "vss"
+        gates = list(dict.fromkeys(net for island in islands for net in island.gates))
+        strips = list(dict.fromkeys(net for island in islands for net in island.strips if net not in (None, rail)))
+        block = row_block(f"iccii_{name}", devices, islands, gates, strips, rail, well)
+        blocks[name] = guarded(f"iccii_{name}_ring", block, devices, rail, well) if ring else block
+
+    # The divider's four units form a 2 by 2 group: Cy and Cx on one diagonal, Cr1 and Cr2 on the other.
+    blocks["divider_top"] = cap_row("iccii_divider_top", devices, DIVIDER_CAP_SIDE, DIVIDER_CAP_SIDE, "AB", {"A": ("m", "y"), "B": ("r", "vmid")})
+    blocks["divider_bottom"] = cap_row("iccii_divider_bottom", devices, DIVIDER_CAP_SIDE, DIVIDER_CAP_SIDE, "BA", {"A": ("m", "xs"), "B": ("r", "vmid")})
+    blocks["miller"] = cap_row("iccii_miller", devices, MILLER_CAP_SIDE, MILLER_CAP_SIDE, "A", {"A": ("e4", "x")})
+    blocks["coupling"] = cap_row("iccii_coupling", devices, COUPLING_CAP_SIDE, COUPLING_CAP_SIDE, "AB", {"A": ("vcn", "tail"), "B": ("nd", "g")})
+    blocks["bias_cap"] = cap_row("iccii_bias_cap", devices, BIAS_CAP_SIDE, BIAS_CAP_SIDE, "A", {"A": ("ibn", "vss")})
+
+    # The averaging lines are one chain from y to xs with a at its middle, so Ry1-4 and
+    # Rx1-4 lie side by side in mirror order.
+    blocks["resistors"] = resistor_row("iccii_resistors", devices, [
+        ("rhigh", AVERAGING_SEGMENT, ["y", None, None, None, "a", None, None, None, "xs"]),
+        ("rhigh", GATE_LINE_SEGMENT, ["nb", None, None, None, None, None, "nd"]),
+        ("rppd", BIAS_RESISTOR, ["bnb", "vss"]),
+        ("rppd", BIAS_RESISTOR, ["vdd", "bpb"]),
+        ("rppd", CASCODE_RESISTOR, ["rcn", "tail"])])
+
+    order = ["bias_p", "load", "load_cascode", "driver_p", "driver_p_cascode", "mirror_p", "mirror_p_cascode",
+             "mirror_n_cascode", "mirror_n", "driver_n_cascode", "driver_n", "miller", "pair_cascode", "pair",
+             "divider_top", "divider_bottom", "pseudo", "resistors", "bias_n", "coupling", "bias_cap"]
+    assembly = Assembly("iccii")
+    top = 0.0
+    for name in order:
+        top = assembly.place(blocks[name], 0.0, top)[1] - BLOCK_GAP
+
+    # Nets that stay within about two rows are strapped right of the column, the others left of it.
+    spans = {}
+    for net, y, _, _ in assembly.buses:
+        low, high = spans.get(net, (y, y))
+        spans[net] = (min(low, y), max(high, y))
+    right = assembly.box()[2]
+    local = [net for net, (low, high) in spans.items() if high - low < 25.0]
+    remote = [net for net in spans if net not in local]
+    for k, net in enumerate(local):
+        assembly.strap(net, snap(right + 1.0 + STRAP_PITCH * k))
+    for k, net in enumerate(remote):
+        assembly.strap(net, snap(-1.0 - STRAP_PITCH * k))
+
+    for net in CONVEYOR_PORTS:
+        assembly.label_bus(net)
+    assembly.ring(devices)
+    return assembly
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="*", default=["swbank", "biasmir"])
+    parser.add_argument("cells", nargs="*", default=["swbank", "biasmir", "iccii"])
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
     for name in args.cells:
         devices = Devices(OUT / "devices" / name)
-        assembly = {"swbank": swbank, "biasmir": biasmir}[name](devices)
+        assembly = {"swbank": swbank, "biasmir": biasmir, "iccii": iccii}[name](devices)
         library = gdstk.Library(name)
         library.add(assembly.cell, *assembly.cell.dependencies(True))
         library.write_gds(str(OUT / f"{name}.gds"))

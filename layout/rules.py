@@ -8,7 +8,7 @@ from pathlib import Path
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = [ROOT / "build" / "layout" / f"{name}.gds" for name in ("swbank", "biasmir")]
+CELLS = [ROOT / "build" / "layout" / f"{name}.gds" for name in ("swbank", "biasmir", "iccii")]
 
 ACTIV = (1, 0)
 PSD = (14, 0)
