@@ -132,6 +132,10 @@ def via2(cell, x, y):
     rect(cell, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
+def via3(cell, x, y):
+    rect(cell, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 def stack(cell, x, y, bottom, top):
     """A 2 by 2 via array on every cut from metal index bottom up to top (1 is Metal1)."""
     half = 0.35
@@ -546,22 +550,38 @@ class Assembly:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.buses = []
+        self.over = set()  # buses that reach their strap on Metal4
         self.terminals = []  # (net, x, y): points on Metal3 that a strap must reach
         self.straps = {}
 
-    def place(self, block, x, top):
-        """Places a block with its top edge at top and its left edge at x."""
+    def place(self, block, x, top, over=False):
+        """Places a block with its top edge at top and its left edge at x; over takes its
+        buses left to their straps on Metal4, across the Metal2 of blocks on the other side."""
         dx, dy = x - block.box[0], top - block.box[3]
         self.cell.add(gdstk.Reference(block.cell, (dx, dy)))
         for net, y, x0, x1 in block.buses:
-            self.buses.append((net, y + dy, x0 + dx, x1 + dx))
+            bus = (net, snap(y + dy), snap(x0 + dx), snap(x1 + dx))
+            self.buses.append(bus)
+            if over:
+                self.over.add(bus)
         return (block.box[0] + dx, block.box[1] + dy, block.box[2] + dx, block.box[3] + dy)
 
     def strap(self, net, x):
         """Joins every bus and terminal of a net with a vertical Metal3 strap at x."""
         ys = []
-        for bus_net, y, x0, x1 in self.buses:
+        for bus in self.buses:
+            bus_net, y, x0, x1 = bus
             if bus_net != net:
+                continue
+            if bus in self.over:
+                step = x0 - 0.4
+                rect(self.cell, METAL2, step - 0.15, y - BUS_WIDTH / 2, x0 + 0.1, y + BUS_WIDTH / 2)
+                via2(self.cell, step, y)
+                rect(self.cell, METAL3, step - 0.15, y - 0.25, step + 0.15, y + 0.25)
+                via3(self.cell, step, y)
+                rect(self.cell, METAL4, x - 0.25, y - BUS_WIDTH / 2, step + 0.25, y + BUS_WIDTH / 2)
+                via3(self.cell, x, y)
+                ys.append(y)
                 continue
             if x > x1 - 0.25:
                 rect(self.cell, METAL2, x1 - 0.1, y - BUS_WIDTH / 2, x + 0.25, y + BUS_WIDTH / 2)
@@ -715,6 +735,10 @@ def biasmir(devices):
 
 CONVEYOR_PORTS = ["y", "x", "xs", "z", "vmid", "ibn", "ibp", "reset", "vdd", "vss"]
 
+# Wiring capacitance on these nodes adds poles inside the follower loop, which costs its
+# margin: they are bused nearest the devices and strapped with empty columns beside them.
+SLOW_NETS = ["g", "nd", "d", "e4", "e3", "f1", "f2", "tail"]
+
 
 def conveyor_rows(devices):
     """The device rows from top to bottom: (name, kind, islands, guarded)."""
@@ -757,6 +781,47 @@ def conveyor_rows(devices):
     ]
 
 
+def flipped(block):
+    """A block mirrored top to bottom."""
+    cell = gdstk.Cell(block.cell.name + "_flipped")
+    cell.add(gdstk.Reference(block.cell, x_reflection=True))
+    x0, y0, x1, y1 = block.box
+    return Block(cell, [(net, -y, a, b) for net, y, a, b in block.buses], (x0, -y1, x1, -y0))
+
+
+def tracks(spans, reserved=(), spaced=()):
+    """Strap columns for nets by their (low, high) spans, shared where spans are 1 um apart.
+    Reserved nets get a column of their own, and a spaced net keeps both neighbouring
+    columns empty along its span. Returns each net's column index."""
+    used = []  # per column: (low, high, net)
+
+    def clear(k, low, high, net):
+        if k < 0:
+            return True
+        if k >= len(used):
+            return True
+        return all(other_high < low - 1.0 or other_low > high + 1.0 or (net not in spaced and other not in spaced)
+                   for other_low, other_high, other in used[k])
+
+    column = {}
+    for net in reserved:
+        column[net] = len(used)
+        used.append([(-float("inf"), float("inf"), net)])
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[0] not in spaced, -item[1][1])):
+        if net in column:
+            continue
+        k = 0
+        while not (k >= len(used) or all(h < low - 1.0 or l > high + 1.0 for l, h, _ in used[k])) \
+                or not all(clear(n, low, high, net) for n in (k - 1, k + 1)) \
+                or (net in spaced and k < len(used) and used[k]):
+            k += 1
+        while len(used) <= k:
+            used.append([])
+        used[k].append((low, high, net))
+        column[net] = k
+    return column
+
+
 def iccii(devices):
     rows = conveyor_rows(devices)
     devices.make()
@@ -767,6 +832,8 @@ def iccii(devices):
         rail = "vdd" if well else "vss"
         gates = list(dict.fromkeys(net for island in islands for net in island.gates))
         strips = list(dict.fromkeys(net for island in islands for net in island.strips if net not in (None, rail)))
+        gates.sort(key=lambda net: net not in SLOW_NETS)
+        strips.sort(key=lambda net: net not in SLOW_NETS)
         block = row_block(f"iccii_{name}", devices, islands, gates, strips, rail, well)
         blocks[name] = guarded(f"iccii_{name}_ring", block, devices, rail, well) if ring else block
 
@@ -774,44 +841,50 @@ def iccii(devices):
     blocks["divider_top"] = cap_row("iccii_divider_top", devices, DIVIDER_CAP_SIDE, DIVIDER_CAP_SIDE, "AB", {"A": ("m", "y"), "B": ("r", "vmid")})
     blocks["divider_bottom"] = cap_row("iccii_divider_bottom", devices, DIVIDER_CAP_SIDE, DIVIDER_CAP_SIDE, "BA", {"A": ("m", "xs"), "B": ("r", "vmid")})
     blocks["miller"] = cap_row("iccii_miller", devices, MILLER_CAP_SIDE, MILLER_CAP_SIDE, "A", {"A": ("e4", "x")})
-    blocks["coupling"] = cap_row("iccii_coupling", devices, COUPLING_CAP_SIDE, COUPLING_CAP_SIDE, "AB", {"A": ("vcn", "tail"), "B": ("nd", "g")})
+    blocks["gate_coupling"] = cap_row("iccii_gate_coupling", devices, COUPLING_CAP_SIDE, COUPLING_CAP_SIDE, "A", {"A": ("nd", "g")})
+    blocks["cascode_coupling"] = cap_row("iccii_cascode_coupling", devices, COUPLING_CAP_SIDE, COUPLING_CAP_SIDE, "A", {"A": ("vcn", "tail")})
     blocks["bias_cap"] = cap_row("iccii_bias_cap", devices, BIAS_CAP_SIDE, BIAS_CAP_SIDE, "A", {"A": ("ibn", "vss")})
 
     # The averaging lines are one chain from y to xs with a at its middle, so Ry1-4 and
-    # Rx1-4 lie side by side in mirror order.
-    blocks["resistors"] = resistor_row("iccii_resistors", devices, [
+    # Rx1-4 lie side by side in mirror order. The row is flipped so that the chains'
+    # starts face the transistors.
+    blocks["resistors"] = flipped(resistor_row("iccii_resistors", devices, [
         ("rhigh", AVERAGING_SEGMENT, ["y", None, None, None, "a", None, None, None, "xs"]),
         ("rhigh", GATE_LINE_SEGMENT, ["nb", None, None, None, None, None, "nd"]),
         ("rppd", BIAS_RESISTOR, ["bnb", "vss"]),
-        ("rppd", BIAS_RESISTOR, ["vdd", "bpb"]),
-        ("rppd", CASCODE_RESISTOR, ["rcn", "tail"])])
+        ("rppd", BIAS_RESISTOR, ["bpb", "vdd"]),
+        ("rppd", CASCODE_RESISTOR, ["tail", "rcn"])]))
 
-    order = ["bias_p", "load", "load_cascode", "driver_p", "driver_p_cascode", "mirror_p", "mirror_p_cascode",
-             "mirror_n_cascode", "mirror_n", "driver_n_cascode", "driver_n", "miller", "pair_cascode", "pair",
-             "divider_top", "divider_bottom", "pseudo", "resistors", "bias_n", "coupling", "bias_cap"]
+    # First stage and bias left of the straps, the output stages right of them.
+    left = ["miller", "load", "load_cascode", "pair_cascode", "pair", "divider_top", "divider_bottom", "pseudo",
+            "bias_n", "bias_p", "cascode_coupling", "bias_cap"]
+    right = ["gate_coupling", "driver_p", "driver_p_cascode", "driver_n_cascode", "driver_n", "mirror_p",
+             "mirror_p_cascode", "mirror_n_cascode", "mirror_n", "resistors"]
+    tops, spans = {}, {}
+    for column in (left, right):
+        top = 0.0
+        for name in column:
+            tops[name] = top
+            box = blocks[name].box
+            for net, y, _, _ in blocks[name].buses:
+                low, high = spans.get(net, (y, y))
+                spans[net] = (min(low, y + top - box[3]), max(high, y + top - box[3]))
+            top -= box[3] - box[1] + BLOCK_GAP
+    column = tracks(spans, reserved=["vss"], spaced=SLOW_NETS)
+    field = snap(1.0 + STRAP_PITCH * (max(column.values()) + 1))
+
     assembly = Assembly("iccii")
-    top = 0.0
-    for name in order:
-        top = assembly.place(blocks[name], 0.0, top)[1] - BLOCK_GAP
-
-    # Nets that stay within about two rows are strapped right of the column, the others left of it.
-    spans = {}
-    for net, y, _, _ in assembly.buses:
-        low, high = spans.get(net, (y, y))
-        spans[net] = (min(low, y), max(high, y))
-    right = assembly.box()[2]
-    local = [net for net, (low, high) in spans.items() if high - low < 25.0]
-    remote = [net for net in spans if net not in local]
-    for k, net in enumerate(local):
-        assembly.strap(net, snap(right + 1.0 + STRAP_PITCH * k))
-    for k, net in enumerate(remote):
-        assembly.strap(net, snap(-1.0 - STRAP_PITCH * k))
+    for name in left:
+        assembly.place(blocks[name], -(blocks[name].box[2] - blocks[name].box[0]), tops[name])
+    for name in right:
+        assembly.place(blocks[name], field + 1.0, tops[name], over=True)
+    for net, k in column.items():
+        assembly.strap(net, snap(1.0 + STRAP_PITCH * k))
 
     for net in CONVEYOR_PORTS:
         assembly.label_bus(net)
     assembly.ring(devices)
     return assembly
-
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
