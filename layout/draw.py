@@ -302,7 +302,7 @@ def pair_islands(devices, kind, finger, length, gate, units, rail):
     return [dummy, *islands, dummy]
 
 
-def row_block(name, devices, islands, gate_buses, strip_buses, bulk, well):
+def row_block(name, devices, islands, gate_buses, strip_buses, bulk, well, pitch=BUS_PITCH):
     """A row of islands with gate contacts and buses above, strip buses below and a tie
     bar under the bulk bus, which is the lowest."""
     cell = gdstk.Cell(name)
@@ -322,9 +322,9 @@ def row_block(name, devices, islands, gate_buses, strip_buses, bulk, well):
     # The gate contacts sit 0.4 um above the diffusion, so their Metal1 clears the
     # corners of the strips' Metal1 by the 0.18 um space.
     pad_y = snap(top + 0.4)
-    gate_y = {net: snap(pad_y + 0.8 + BUS_PITCH * k) for k, net in enumerate(gate_buses)}
-    strip_y = {net: snap(-0.7 - BUS_PITCH * k) for k, net in enumerate(strip_buses)}
-    strip_y[bulk] = snap(-0.7 - BUS_PITCH * len(strip_buses) - 0.6)
+    gate_y = {net: snap(pad_y + 0.8 + pitch * k) for k, net in enumerate(gate_buses)}
+    strip_y = {net: snap(-0.7 - pitch * k) for k, net in enumerate(strip_buses)}
+    strip_y[bulk] = snap(-0.7 - pitch * len(strip_buses) - 0.6)
     reach = {("gate", net): [] for net in gate_y} | {("strip", net): [] for net in strip_y}
 
     for island, device, offset in placed:
@@ -434,26 +434,61 @@ def guarded(name, block, devices, net, well=False):
 
 # capacitors
 
-def cmim_tabs(cell, cap, dx, dy, xb, xt):
-    """Brings the plates of a cmim placed at (dx, dy) out below its lower edge: the bottom
-    plate on a Metal5 tab at xb, the top plate on a TopMetal1 tab at xt, each down to a
-    Metal3 landing; returns the two landings."""
+def bottom_tab(cell, cap, dx, dy, x, up=False):
+    """Brings the bottom plate of a cmim placed at (dx, dy) out on a Metal5 tab at x, below
+    its lower edge or above its upper one, down to a Metal3 landing; returns the landing."""
+    plate = extent(shapes(cap, METAL5))
+    if up:
+        edge = plate[3] + dy
+        rect(cell, METAL5, x - 0.5, edge - 0.5, x + 0.5, edge + 2.5)
+        stack(cell, x, edge + 2.0, 3, 5)
+        return x, snap(edge + 2.0)
+    edge = plate[1] + dy
+    rect(cell, METAL5, x - 0.5, edge - 2.5, x + 0.5, edge + 0.5)
+    stack(cell, x, edge - 2.0, 3, 5)
+    return x, snap(edge - 2.0)
+
+
+def top_tab(cell, cap, dx, dy, x):
+    """Brings the top plate of a cmim placed at (dx, dy) out below its lower edge on a
+    TopMetal1 tab at x, down to a Metal3 landing; returns the landing."""
     edge = extent(shapes(cap, METAL5))[1] + dy
     upper = extent(shapes(cap, TOPMETAL1))[1] + dy
-
-    # bottom plate
-    rect(cell, METAL5, xb - 0.5, edge - 2.5, xb + 0.5, edge + 0.5)
-    stack(cell, xb, edge - 2.0, 3, 5)
-
-    # top plate
-    rect(cell, TOPMETAL1, xt - 1.0, edge - 3.4, xt + 1.0, upper + 0.5)
-    rect(cell, METAL5, xt - 0.5, edge - 3.6, xt + 0.5, edge - 1.0)
-    rect(cell, TOPVIA1, xt - 0.21, edge - 1.71, xt + 0.21, edge - 1.29)
-    stack(cell, xt, edge - 3.0, 3, 5)
-    return (xb, snap(edge - 2.0)), (xt, snap(edge - 3.0))
+    rect(cell, TOPMETAL1, x - 1.0, edge - 3.4, x + 1.0, upper + 0.5)
+    rect(cell, METAL5, x - 0.5, edge - 3.6, x + 0.5, edge - 1.0)
+    rect(cell, TOPVIA1, x - 0.21, edge - 1.71, x + 0.21, edge - 1.29)
+    stack(cell, x, edge - 3.0, 3, 5)
+    return x, snap(edge - 3.0)
 
 
-def cap_row(name, devices, width, length, pattern, plates):
+def cmim_tabs(cell, cap, dx, dy, xb, xt):
+    """Brings the plates of a cmim placed at (dx, dy) out below its lower edge: the bottom
+    plate at xb, the top plate at xt; returns the two landings."""
+    return bottom_tab(cell, cap, dx, dy, xb), top_tab(cell, cap, dx, dy, xt)
+
+
+def split_cap(name, devices, side, top_net, bottom_net):
+    """One cmim with its top plate bused below it and its bottom plate above it, to sit
+    between the rows that its two plates drive."""
+    cell = gdstk.Cell(name)
+    cap = devices.get("cmim", w=f"{snap(side)}u", l=f"{snap(side)}u")
+    plate = extent(shapes(cap, METAL5))
+    dx, dy = -plate[0], -plate[1]
+    cell.add(gdstk.Reference(cap, (dx, dy)))
+    middle = snap((plate[2] - plate[0]) / 2)
+    block = Block(cell)
+    for net, (x, y), bus in ((top_net, top_tab(cell, cap, dx, dy, middle), -4.6),
+                             (bottom_net, bottom_tab(cell, cap, dx, dy, middle, up=True), plate[3] - plate[1] + 3.2)):
+        rect(cell, METAL3, x - STRAP_WIDTH / 2, min(y, bus) - 0.25, x + STRAP_WIDTH / 2, max(y, bus) + 0.25)
+        via2(cell, x, bus)
+        rect(cell, METAL2, x - 0.3, bus - BUS_WIDTH / 2, x + 0.3, bus + BUS_WIDTH / 2)
+        block.buses.append((net, bus, x - 0.3, x + 0.3))
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    block.box = (bx0, by0, bx1, by1)
+    return block
+
+
+def cap_row(name, devices, width, length, pattern, plates, order=None):
     """Equal cmim units in a row in the order of a pattern such as "ABBA", every plate
     tabbed down to a Metal2 bus of its net below the row; plates maps each letter of the
     pattern to its (top plate, bottom plate) nets."""
@@ -462,7 +497,7 @@ def cap_row(name, devices, width, length, pattern, plates):
     plate = extent(shapes(cap, METAL5))
     side = plate[2] - plate[0]
     pitch = snap(side + CAP_GAP)
-    nets = list(dict.fromkeys(net for letter in pattern for net in plates[letter]))
+    nets = order or list(dict.fromkeys(net for letter in pattern for net in plates[letter]))
     bus_y = {net: snap(-4.6 - BUS_PITCH * k) for k, net in enumerate(nets)}
     reach = {net: [] for net in nets}
 
@@ -489,7 +524,7 @@ def cap_row(name, devices, width, length, pattern, plates):
 
 # resistors
 
-def resistor_row(name, devices, chains, width=0.5):
+def resistor_row(name, devices, chains, width=0.5, pitch=BUS_PITCH):
     """Chains of straight rppd or rhigh segments side by side, each chain joined in series by
     Metal1 at alternate ends. A chain is (kind, length, nodes), nodes naming the n + 1 points
     along its n segments, None for a joint that is not brought out. Each named point drops
@@ -532,7 +567,7 @@ def resistor_row(name, devices, chains, width=0.5):
     levels = {}
     for net, xc, pad, top in points:
         count = sum(1 for _, side in levels if side == top)
-        y = levels.setdefault((net, top), snap(high + 0.8 + BUS_PITCH * count) if top else snap(low - 0.8 - BUS_PITCH * count))
+        y = levels.setdefault((net, top), snap(high + 0.8 + pitch * count) if top else snap(low - 0.8 - pitch * count))
         rect(cell, METAL1, xc - 0.15, min(y, pad[1]), xc + 0.15, max(y, pad[3]))
         via1(cell, xc, y)
         rect(cell, METAL2, xc - 0.3, y - BUS_WIDTH / 2, xc + 0.3, y + BUS_WIDTH / 2)
@@ -738,6 +773,10 @@ CONVEYOR_PORTS = ["y", "x", "xs", "z", "vmid", "ibn", "ibp", "reset", "vdd", "vs
 # Wiring capacitance on these nodes adds poles inside the follower loop, which costs its
 # margin: they are bused nearest the devices and strapped with empty columns beside them.
 SLOW_NETS = ["g", "nd", "d", "e4", "e3", "f1", "f2", "tail"]
+# The swinging nodes, and the cascode gate lines that no capacitor holds still, are
+# strapped apart too; the divider's midpoints are kept off y and xs.
+SPACED_NETS = SLOW_NETS + ["x", "xs", "y", "m", "r", "vbpc", "vbnc"]
+WIDE_PITCH = 1.0
 
 
 def conveyor_rows(devices):
@@ -789,35 +828,26 @@ def flipped(block):
     return Block(cell, [(net, -y, a, b) for net, y, a, b in block.buses], (x0, -y1, x1, -y0))
 
 
-def tracks(spans, reserved=(), spaced=()):
-    """Strap columns for nets by their (low, high) spans, shared where spans are 1 um apart.
-    Reserved nets get a column of their own, and a spaced net keeps both neighbouring
-    columns empty along its span. Returns each net's column index."""
-    used = []  # per column: (low, high, net)
+def tracks(spans, spaced=()):
+    """Strap columns for nets by their (low, high) spans, in order from the preferred side,
+    shared where spans are 1 um apart. A spaced net keeps both neighbouring columns empty
+    along its span and is packed first, nearest that side. Returns each net's column index."""
+    used = []  # per column: (low, high, spaced)
 
-    def clear(k, low, high, net):
-        if k < 0:
-            return True
-        if k >= len(used):
-            return True
-        return all(other_high < low - 1.0 or other_low > high + 1.0 or (net not in spaced and other not in spaced)
-                   for other_low, other_high, other in used[k])
+    def fits(k, low, high, wide):
+        if k < len(used) and any(l <= high + 1.0 and h >= low - 1.0 for l, h, _ in used[k]):
+            return False
+        return all(not (wide or other) or l > high + 1.0 or h < low - 1.0
+                   for n in (k - 1, k + 1) if 0 <= n < len(used) for l, h, other in used[n])
 
     column = {}
-    for net in reserved:
-        column[net] = len(used)
-        used.append([(-float("inf"), float("inf"), net)])
     for net, (low, high) in sorted(spans.items(), key=lambda item: (item[0] not in spaced, -item[1][1])):
-        if net in column:
-            continue
         k = 0
-        while not (k >= len(used) or all(h < low - 1.0 or l > high + 1.0 for l, h, _ in used[k])) \
-                or not all(clear(n, low, high, net) for n in (k - 1, k + 1)) \
-                or (net in spaced and k < len(used) and used[k]):
+        while not fits(k, low, high, net in spaced):
             k += 1
         while len(used) <= k:
             used.append([])
-        used[k].append((low, high, net))
+        used[k].append((low, high, net in spaced))
         column[net] = k
     return column
 
@@ -834,14 +864,17 @@ def iccii(devices):
         strips = list(dict.fromkeys(net for island in islands for net in island.strips if net not in (None, rail)))
         gates.sort(key=lambda net: net not in SLOW_NETS)
         strips.sort(key=lambda net: net not in SLOW_NETS)
-        block = row_block(f"iccii_{name}", devices, islands, gates, strips, rail, well)
+        block = row_block(f"iccii_{name}", devices, islands, gates, strips, rail, well, WIDE_PITCH)
         blocks[name] = guarded(f"iccii_{name}_ring", block, devices, rail, well) if ring else block
 
-    # The divider's four units form a 2 by 2 group: Cy and Cx on one diagonal, Cr1 and Cr2 on the other.
-    blocks["divider_top"] = cap_row("iccii_divider_top", devices, DIVIDER_CAP_SIDE, DIVIDER_CAP_SIDE, "AB", {"A": ("m", "y"), "B": ("r", "vmid")})
-    blocks["divider_bottom"] = cap_row("iccii_divider_bottom", devices, DIVIDER_CAP_SIDE, DIVIDER_CAP_SIDE, "BA", {"A": ("m", "xs"), "B": ("r", "vmid")})
+    # The divider's four units form a 2 by 2 group: Cy and Cx on one diagonal, Cr1 and Cr2
+    # on the other. In both rows m is bused next to r, and y or xs beyond vmid.
+    blocks["divider_top"] = cap_row("iccii_divider_top", devices, DIVIDER_CAP_SIDE, DIVIDER_CAP_SIDE, "AB",
+                                    {"A": ("m", "y"), "B": ("r", "vmid")}, ["m", "r", "vmid", "y"])
+    blocks["divider_bottom"] = cap_row("iccii_divider_bottom", devices, DIVIDER_CAP_SIDE, DIVIDER_CAP_SIDE, "BA",
+                                       {"A": ("m", "xs"), "B": ("r", "vmid")}, ["m", "r", "vmid", "xs"])
     blocks["miller"] = cap_row("iccii_miller", devices, MILLER_CAP_SIDE, MILLER_CAP_SIDE, "A", {"A": ("e4", "x")})
-    blocks["gate_coupling"] = cap_row("iccii_gate_coupling", devices, COUPLING_CAP_SIDE, COUPLING_CAP_SIDE, "A", {"A": ("nd", "g")})
+    blocks["gate_coupling"] = split_cap("iccii_gate_coupling", devices, COUPLING_CAP_SIDE, "nd", "g")
     blocks["cascode_coupling"] = cap_row("iccii_cascode_coupling", devices, COUPLING_CAP_SIDE, COUPLING_CAP_SIDE, "A", {"A": ("vcn", "tail")})
     blocks["bias_cap"] = cap_row("iccii_bias_cap", devices, BIAS_CAP_SIDE, BIAS_CAP_SIDE, "A", {"A": ("ibn", "vss")})
 
@@ -853,25 +886,40 @@ def iccii(devices):
         ("rhigh", GATE_LINE_SEGMENT, ["nb", None, None, None, None, None, "nd"]),
         ("rppd", BIAS_RESISTOR, ["bnb", "vss"]),
         ("rppd", BIAS_RESISTOR, ["bpb", "vdd"]),
-        ("rppd", CASCODE_RESISTOR, ["tail", "rcn"])]))
+        ("rppd", CASCODE_RESISTOR, ["tail", "rcn"])], pitch=WIDE_PITCH))
 
     # First stage and bias left of the straps, the output stages right of them.
     left = ["miller", "load", "load_cascode", "pair_cascode", "pair", "divider_top", "divider_bottom", "pseudo",
             "bias_n", "bias_p", "cascode_coupling", "bias_cap"]
-    right = ["gate_coupling", "driver_p", "driver_p_cascode", "driver_n_cascode", "driver_n", "mirror_p",
-             "mirror_p_cascode", "mirror_n_cascode", "mirror_n", "resistors"]
-    tops, spans = {}, {}
-    for column in (left, right):
+    right = ["mirror_n", "mirror_n_cascode", "driver_p_cascode", "driver_p", "gate_coupling", "driver_n",
+             "driver_n_cascode", "mirror_p_cascode", "mirror_p", "resistors"]
+    tops, spans, sides = {}, {}, {}
+    for side, column in (("left", left), ("right", right)):
         top = 0.0
         for name in column:
             tops[name] = top
             box = blocks[name].box
             for net, y, _, _ in blocks[name].buses:
+                y += top - box[3]
                 low, high = spans.get(net, (y, y))
-                spans[net] = (min(low, y + top - box[3]), max(high, y + top - box[3]))
+                spans[net] = (min(low, y), max(high, y))
+                sides.setdefault(net, set()).add(side)
             top -= box[3] - box[1] + BLOCK_GAP
-    column = tracks(spans, reserved=["vss"], spaced=SLOW_NETS)
-    field = snap(1.0 + STRAP_PITCH * (max(column.values()) + 1))
+
+    # Nets of one column are strapped on that column's side of the field, slow nets nearest
+    # it, and nets of both columns in the middle; vss, which the ring joins at the bottom,
+    # runs the whole height.
+    spans["vss"] = (-float("inf"), spans["vss"][1])
+    groups = [[net for net in spans if sides[net] == {side}] for side in ("left", "right")]
+    groups.insert(1, [net for net in spans if len(sides[net]) == 2])
+    column, start = {}, 0
+    for k, group in enumerate(groups):
+        packed = tracks({net: spans[net] for net in group}, SPACED_NETS)
+        count = max(packed.values()) + 1 if packed else 0
+        for net, index in packed.items():
+            column[net] = start + (count - 1 - index if k == 2 else index)
+        start += count + 1
+    field = snap(STRAP_PITCH * start)
 
     assembly = Assembly("iccii")
     for name in left:
@@ -885,6 +933,7 @@ def iccii(devices):
         assembly.label_bus(net)
     assembly.ring(devices)
     return assembly
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
