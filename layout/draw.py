@@ -491,15 +491,16 @@ def split_cap(name, devices, side, top_net, bottom_net):
 def cap_row(name, devices, width, length, pattern, plates, order=None):
     """Equal cmim units in a row in the order of a pattern such as "ABBA", every plate
     tabbed down to a Metal2 bus of its net below the row; plates maps each letter of the
-    pattern to its (top plate, bottom plate) nets."""
+    pattern to its (top plate, bottom plate) nets, and order may give the buses from the
+    row down, None leaving a level empty."""
     cell = gdstk.Cell(name)
     cap = devices.get("cmim", w=f"{snap(width)}u", l=f"{snap(length)}u")
     plate = extent(shapes(cap, METAL5))
     side = plate[2] - plate[0]
     pitch = snap(side + CAP_GAP)
     nets = order or list(dict.fromkeys(net for letter in pattern for net in plates[letter]))
-    bus_y = {net: snap(-4.6 - BUS_PITCH * k) for k, net in enumerate(nets)}
-    reach = {net: [] for net in nets}
+    bus_y = {net: snap(-4.6 - BUS_PITCH * k) for k, net in enumerate(nets) if net}
+    reach = {net: [] for net in bus_y}
 
     for k, letter in enumerate(pattern):
         left = k * pitch
@@ -776,6 +777,9 @@ SLOW_NETS = ["g", "nd", "d", "e4", "e3", "f1", "f2", "tail"]
 # The swinging nodes, and the cascode gate lines that no capacitor holds still, are
 # strapped apart too; the divider's midpoints are kept off y and xs.
 SPACED_NETS = SLOW_NETS + ["x", "xs", "y", "m", "r", "vbpc", "vbnc"]
+# Buses nearest the devices first. Coupling between the pair's inputs m and r costs Q in
+# the filter, so m leads and a quiet net lies between them.
+BUS_ORDER = ["m", *SLOW_NETS]
 WIDE_PITCH = 1.0
 
 
@@ -854,6 +858,10 @@ def tracks(spans, spaced=()):
 
 def iccii(devices):
     rows = conveyor_rows(devices)
+    for side in (DIVIDER_CAP_SIDE, MILLER_CAP_SIDE, COUPLING_CAP_SIDE, BIAS_CAP_SIDE):
+        devices.want("cmim", w=f"{snap(side)}u", l=f"{snap(side)}u")
+    for kind, length in (("rhigh", AVERAGING_SEGMENT), ("rhigh", GATE_LINE_SEGMENT), ("rppd", BIAS_RESISTOR), ("rppd", CASCODE_RESISTOR)):
+        devices.want(kind, w="0.5u", l=f"{snap(length)}u", b=0, ps="0.18u")
     devices.make()
 
     blocks = {}
@@ -862,17 +870,17 @@ def iccii(devices):
         rail = "vdd" if well else "vss"
         gates = list(dict.fromkeys(net for island in islands for net in island.gates))
         strips = list(dict.fromkeys(net for island in islands for net in island.strips if net not in (None, rail)))
-        gates.sort(key=lambda net: net not in SLOW_NETS)
-        strips.sort(key=lambda net: net not in SLOW_NETS)
+        gates.sort(key=lambda net: BUS_ORDER.index(net) if net in BUS_ORDER else len(BUS_ORDER))
+        strips.sort(key=lambda net: BUS_ORDER.index(net) if net in BUS_ORDER else len(BUS_ORDER))
         block = row_block(f"iccii_{name}", devices, islands, gates, strips, rail, well, WIDE_PITCH)
         blocks[name] = guarded(f"iccii_{name}_ring", block, devices, rail, well) if ring else block
 
     # The divider's four units form a 2 by 2 group: Cy and Cx on one diagonal, Cr1 and Cr2
-    # on the other. In both rows m is bused next to r, and y or xs beyond vmid.
+    # on the other. In both rows vmid is bused between m and r, and y or xs one level beyond.
     blocks["divider_top"] = cap_row("iccii_divider_top", devices, DIVIDER_CAP_SIDE, DIVIDER_CAP_SIDE, "AB",
-                                    {"A": ("m", "y"), "B": ("r", "vmid")}, ["m", "r", "vmid", "y"])
+                                    {"A": ("m", "y"), "B": ("r", "vmid")}, ["m", "vmid", "r", None, "y"])
     blocks["divider_bottom"] = cap_row("iccii_divider_bottom", devices, DIVIDER_CAP_SIDE, DIVIDER_CAP_SIDE, "BA",
-                                       {"A": ("m", "xs"), "B": ("r", "vmid")}, ["m", "r", "vmid", "xs"])
+                                       {"A": ("m", "xs"), "B": ("r", "vmid")}, ["m", "vmid", "r", None, "xs"])
     blocks["miller"] = cap_row("iccii_miller", devices, MILLER_CAP_SIDE, MILLER_CAP_SIDE, "A", {"A": ("e4", "x")})
     blocks["gate_coupling"] = split_cap("iccii_gate_coupling", devices, COUPLING_CAP_SIDE, "nd", "g")
     blocks["cascode_coupling"] = cap_row("iccii_cascode_coupling", devices, COUPLING_CAP_SIDE, COUPLING_CAP_SIDE, "A", {"A": ("vcn", "tail")})

@@ -24,7 +24,8 @@ while not iterator.at_end():
         node.visible = False
     iterator.next()
 
+# the longer side gets the pixels, so a tall cell stays a small file
 box = view.active_cellview().layout().top_cell().dbbox()
-height = max(1, int(pixels * box.height() / box.width()))
+scale = pixels / max(box.width(), box.height())
 view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
-view.save_image(png, pixels, height)
+view.save_image(png, max(1, int(box.width() * scale)), max(1, int(box.height() * scale)))
