@@ -281,10 +281,11 @@ Margin with the conveyors on vmid
 Layout
 ------
 
-``layout/draw.py`` draws ``swbank`` and ``biasmir`` from the kit's own device
-cells (nmos, pmos, cmim, ptap1, ntap1), which KLayout makes one after another,
-and gdstk places them and draws the wiring. Each row is a set of multi-finger
-device cells whose strips and gates are wired finger by finger. Gate contacts
+``layout/draw.py`` draws ``iccii``, ``swbank`` and ``biasmir`` from the kit's
+own device cells (nmos, pmos, cmim, rppd, rhigh, ptap1, ntap1), which KLayout
+makes one after another, and gdstk places them and draws the wiring. Each row
+is a set of multi-finger device cells whose strips and gates are wired finger
+by finger. Gate contacts
 rise to Metal2 buses above the row, source and drain strips drop to Metal2
 buses below it, and the lowest bus lies over the row's tie bar. Metal3 straps
 join the buses of one net, and a substrate ring surrounds the cell. Figures
@@ -308,6 +309,72 @@ of them share an island around their vss strip, the third stands alone, and a
 shorted finger closes each end of the row. They are not split, because N5 is
 not, and a narrower finger copies another current (below).
 
+The conveyor stands in two columns on either side of a field of vertical
+Metal3 straps. The first stage and the bias are left of the field, from the top:
+the Miller capacitor Cc, the loads m3 and m4, their cascodes, the pair's
+cascodes, the pair in a substrate ring, the divider's 2 by 2 group, the
+pseudo-resistors in a substrate ring, the NMOS and PMOS bias rows, Ccn and Cibn.
+The output stages are right of it: the NMOS Z mirror's cascodes and the mirror,
+the PMOS driver's cascodes and the driver, Ccp, the NMOS driver and its
+cascodes, the PMOS Z mirror's cascodes and the mirror, and the resistor row.
+Ccp's top plate is bused below it, towards the NMOS driver, and its bottom
+plate above it, towards the PMOS driver. Blocks on the left reach the straps on
+Metal2 and blocks on the right on Metal4, so the two sides never meet on one
+layer. A net of one column is strapped on that column's side of the field, a
+net of both columns in the middle, and straps whose spans do not overlap share
+a column. Every port is labelled on its Metal2 bus in the top cell, and ``x``
+and ``xs`` are separate nets and pins. The cell is 112.5 by 242.9 um.
+
+The matched groups are drawn as below. A letter is a pair of fingers around a
+shared drain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Drawn as
+   * - m1, m2
+     - one island, ABABAB BABABA, a dummy shorted to ``tail`` at each end
+   * - mnx and mnc, mpx and mpc, mpd and mpz, mnd and mnz
+     - one island each, ABBA or ABAB BABA, a dummy shorted to the rail at each end
+   * - m1c and m2c, m3c and m4c, mpxc and mpcc, mnxc and mncc, mpdc and mpzc,
+       mndc and mnzc
+     - an island of two fingers for each letter, in the same interleaved order,
+       and a dummy island at each end of the row
+   * - m3, m4
+     - one island whose six fingers run A, B, B, A, A, B one by one, the lone
+       fingers at the ends with their drains outermost, and a dummy shorted to
+       each end drain
+   * - m6, m6c
+     - an island each, beside mnx and mnc and beside their cascodes, with dummies
+   * - mbn, mbna, mt
+     - one island of 30 fingers, interleaved, with dummies
+   * - Cy, Cx, Cr1, Cr2
+     - a 2 by 2 group, Cy and Cx on one diagonal and Cr1 and Cr2 on the other
+   * - Ry1 to Ry4, Rx1 to Rx4
+     - eight rhigh segments in one chain from ``y`` to ``xs``, Ry1 to Ry4 then
+       Rx4 to Rx1, with ``a`` taken from the middle joint
+   * - Rb1 to Rb6
+     - a chain of six rhigh segments beside them, 2 um apart
+   * - Xmpm1 and Xmpm2, Xmpr1 and Xmpr2
+     - two islands of two series fingers side by side, beside the reset
+       switches and Xmrep, in a substrate ring
+
+The cascodes of a pair have different sources, and a shared diffusion would put
+a device between them, so each pair of fingers is an island of its own. Every
+NMOS row has a ptap bar under it and every PMOS row an ntap bar in its NWell.
+
+Wiring capacitance on the follower loop's inner nodes costs its margin and, in
+the filter, adds lag (below). Those nodes (``g``, ``nd``, ``d``, ``e3``,
+``e4``, ``f1``, ``f2``, ``tail``) are bused nearest the devices, and the
+conveyor's buses are on a 1 um pitch instead of 0.6 um. These nodes, the
+swinging ones (``x``, ``xs``, ``y``), the pair's inputs ``m`` and ``r`` and the
+cascode gate lines ``vbpc`` and ``vbnc`` keep an empty strap column on each
+side. In the pair row the dummies' ``tail`` bus lies between ``m`` and ``r``.
+In the divider rows ``vmid`` lies between the ``m`` and ``r`` buses, and an
+empty level separates ``r`` from ``y`` or ``xs``, so that neither midpoint
+couples more to one side of the divider than to the other.
+
 Parts for the conveyor
    The script also draws the kinds of parts that the redesigned conveyor
    needs. ``interleaved_island`` puts units of even finger counts into one
@@ -316,9 +383,10 @@ Parts for the conveyor
    end. ``guarded`` puts a block inside a guard ring of ptap1 on the substrate
    or of ntap1 in an NWell that fills the ring, with a bus of the ring's net.
    ``cap_row`` places equal cmim units in the order of a pattern such as ABBA
-   and brings every plate down to a bus of its net. ``resistor_chain`` places
-   straight rppd or rhigh segments side by side and joins them in series by
-   Metal1 at alternate ends. They were tried on a throwaway cell that was not
+   and brings every plate down to a bus of its net. ``resistor_chain`` placed
+   straight rppd or rhigh segments side by side and joined them in series by
+   Metal1 at alternate ends. It is now ``resistor_row``, which places several
+   such chains in one row. They were tried on a throwaway cell that was not
    kept: an NMOS driver and copy in a ptap ring, a PMOS pair of four and two
    fingers in an ntap ring, an ABBA pair of 6 by 6 um cmim units, one
    10 by 10 um unit, three rppd segments of 1/9.42 um and two rhigh segments
@@ -370,6 +438,77 @@ Bus extensions beside the drivers
    ran beside the drivers' own buses. The unit straps now stand left of the
    rows.
 
+Metal1 area at the series pseudo-resistor fingers
+   DRC found M1.d (0.09 um2) at the diffusion shared by Xmpm1 and Xmpm2, and by
+   Xmpr1 and Xmpr2, whose contact strip joins nothing else. The PCell's Metal1
+   over a 0.15 um finger is 0.16 by 0.26 um. A strip without a net is now
+   lengthened to 0.6 um.
+
+Wire loads left in the conveyor's schematic
+   LVS refused ``iccii`` while its schematic held the estimated wire loads,
+   which are ideal capacitors. They were removed, and the extracted netlist
+   carries the wiring instead.
+
+A strap on the column of vss
+   The first cut in two columns failed LVS with ``ibn`` and ``vss`` shorted.
+   The strap column reserved for ``vss``, which runs the whole height, was
+   marked free, so the script drew the strap of ``ibn`` on it. A reserved
+   column is now never shared.
+
+Metal3 area where a bus steps up to Metal4
+   DRC found M3.d (0.144 um2) at the landing of each right-hand bus that steps
+   up to Metal4, which was 0.3 by 0.4 um. It is now 0.3 by 0.5 um.
+
+Follower margin lost to wiring
+   The first cut stacked every block in one column with about 40 straps
+   beside it (37,055 um2). ``signoff sim signoff/iccii.toml follower`` on it read
+   45.2 degrees at tt against 73.8 on the schematic, with 70 fF of wiring on
+   ``g`` and 74 fF on ``nd``. In a copy of that run with the conveyor's wiring
+   capacitors deleted from the extracted netlist (a probe, not kept) the
+   margin was 75.2 degrees, so the wiring alone cost it. The placement was
+   then changed in the steps of the table, each read with the same bench on
+   the extracted cell.
+
+   ============================================== ========= ======= ===========
+   Layout                                         Area um2  pm, tt  pm, ff_cold
+   ============================================== ========= ======= ===========
+   Schematic, with its wire estimates                       73.8    69.6
+   One column                                     37,055    45.2
+   Two columns around the straps                  27,371    52.9
+   Slow nodes bused first and strapped apart      27,199    58.7    51.7
+   Straps by side, buses on a 1 um pitch          26,364            46.5
+   Swinging nodes and cascode gate lines apart    27,530    59.2    51.1
+   Pair inputs apart, divider buses spaced        27,335    58.1    49.6
+   ============================================== ========= ======= ===========
+
+   Less wiring on ``m`` and ``r`` costs margin: their capacitance divides down
+   the feedback through the divider and so lowers the loop gain. The straps
+   by side and the wider bus pitch took ``m`` from 60 to 33 fF, and the
+   margin at ff_cold fell although every other loop node lost wiring. With
+   the fifth layout's wiring deleted net by net in copies of its ff_cold run,
+   the margin rose by 7.2 degrees for ``g``, 6.4 for ``vbpc`` and ``vbnc``
+   together, 4.1 for ``nd``, 3.5 for ``d``, 3.4 for ``f1`` and ``f2``, 3.1 for ``y``, ``xs``
+   and ``a``, 2.5 for ``x`` and 1.9 for ``tail``, fell by 18.7 for ``m`` and
+   ``r``, and reached 71.4 with all of it deleted. The last layout keeps the
+   coupling between ``m`` and ``r`` at 4.1 fF instead of 7.9 fF. A variant
+   with them bused side by side read 59.5 and 51.5 degrees, and Q 6.01 and
+   +2.27 dB in ``ac`` at tt, against 5.90 and +2.10 dB for the layout kept.
+   The margin at ff_cold stays below the 55 degrees of the specification.
+   The schematic's margin rests on a loop whose inner nodes carry almost no
+   wiring, and ``Ccp`` alone puts its 26 um bottom plate on ``g``.
+
+Conveyor lag from wiring in the filter
+   ``ac`` at tt on the extracted conveyor gives Q 5.90 and +2.10 dB in the
+   high range, against Q 4.90 and +0.47 dB with the conveyor simulated from
+   its schematic (a configuration without its layout, kept outside the
+   project). ``iccii_ac`` at tt reads 0.0415 rad of lag from Y to Z at 8 MHz
+   extracted and 0.0287 rad on the schematic, and the follower crossing with
+   R1 falls from 198 to 161 MHz. In copies of an ``ac`` run on the fifth
+   layout, deleting the conveyor's wiring brought Q from 5.91 to 4.83,
+   deleting that of ``m`` and ``r`` alone to 5.13, and that of ``g`` and
+   ``nd`` to 5.46. The capacitance on the divider's midpoints lowers the loop
+   gain, so X lags Y further at f0, and the lag raises Q.
+
 Results
    The table gives each cell's figures from the runs named above, on the
    sizes in ``circuit/`` now.
@@ -379,11 +518,13 @@ Results
    ========== ========== ========= ========== ===========
    swbank     0          match     330.8      2130.9
    biasmir    0          match     156.4      9177.4
+   iccii      0          match     832.2      27335.4
    ========== ========== ========= ========== ===========
 
    ``layout/rules.py`` reads the worst N+ to tie distance as 4.05 um in
-   ``swbank`` and 4.71 um in ``biasmir`` (LU.b allows 20 um), and no wide line
-   closer to its neighbour than the kit's wide-line space. ``biasmir_match``
+   ``swbank``, 4.71 um in ``biasmir`` and 11.01 um in ``iccii`` (LU.b allows
+   20 um), and no wide line closer to its neighbour than the kit's wide-line
+   space. ``biasmir_match``
    at tt on the extracted bank gives 0.407% worst deviation, 5.057 uA on
    every sourcing line and 5.021 uA on every sinking line. ``swbank_switch``
    at ff_hot on the extracted bank gives 0.368 uS off conductance and 78.3 fF
@@ -396,6 +537,12 @@ Results
    project) the same run gives 7.384 MHz, Q 6.31, +3.70 dB, 1.952 MHz and a
    ratio of 3.784. The conveyor is still the old one, so the high-range Q and
    gain miss as on the schematic.
+
+   With the drawn conveyor as well (``ac`` at tt, the runs of the last note),
+   the filter gives 7.961 MHz, Q 5.90 and +2.10 dB in the high range,
+   2.014 MHz, Q 4.53 and -0.20 dB in the low range, and a range ratio of
+   3.954. ``follower`` on the extracted conveyor reads 58.1 degrees at tt and
+   49.6 at ff_cold, and 73.8 and 69.6 on the schematic.
 
 Bias generator
 --------------
