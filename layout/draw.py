@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the DOGIF range switch bank and bias mirror bank as GDS from the kit's device cells."""
+"""Draws the DOGIF conveyor, range switch bank and bias mirror bank as GDS from the kit's device cells."""
 import argparse
 import json
 import math
@@ -35,6 +35,45 @@ MIRROR_NMOS = (2.0, 16.0, 1)
 MIRROR_PMOS_OUTPUTS = ["ibn_in", "ibn_fb", "ibn_out", "ibn_mid"]
 MIRROR_NMOS_OUTPUTS = ["ibp_in", "ibp_fb", "ibp_out"]
 FILTER_CAP_SIDE = 51.6
+
+# conveyor sizes, as in circuit/iccii.spice: finger width, length and fingers; a copy,
+# a mirror's other side or the pair's other half is drawn as the device named here
+CONVEYOR = {
+    "mbn": (4.0, 1.0, 2),  # and mbna
+    "mt": (4.0, 1.0, 26),
+    "mbp": (2.0, 1.0, 2),  # and mbpa, mbpb, mbpc
+    "mpa": (1.75, 0.25, 1),
+    "mna": (1.5, 0.5, 1),
+    "mncn": (1.66, 0.25, 1),
+    "mpr": (0.3, 20.0, 1),
+    "m1": (2.0, 0.35, 12),
+    "m1c": (2.1, 0.25, 6),
+    "m3": (2.0, 0.25, 3),
+    "m3c": (2.0, 0.25, 6),
+    "mrep": (4.0, 2.0, 4),
+    "mpm": (0.15, 4.0, 1),  # and the other three pseudo-resistor devices
+    "mrm": (0.15, 0.13, 1),
+    "m6": (0.54, 0.18, 1),
+    "m6c": (0.54, 0.25, 1),
+    "mnx": (1.08, 0.18, 4),
+    "mnxc": (1.08, 0.25, 4),
+    "mpx": (1.25, 0.18, 8),
+    "mpxc": (1.25, 0.25, 8),
+    "mpd": (1.93, 0.5, 8),
+    "mpdc": (2.4, 0.5, 8),
+    "mnd": (1.0125, 0.75, 8),
+    "mndc": (2.025, 0.75, 8),
+}
+# segment lengths, all 0.5 um wide
+BIAS_RESISTOR = 85.0  # Rbn, Rbp
+CASCODE_RESISTOR = 58.0  # Rcn
+AVERAGING_SEGMENT = 92.0  # Ry1-4, Rx1-4
+GATE_LINE_SEGMENT = 100.0  # Rb1-6
+# cmim sides
+DIVIDER_CAP_SIDE = 5.4772  # Cy, Cx, Cr1, Cr2
+MILLER_CAP_SIDE = 8.165  # Cc
+COUPLING_CAP_SIDE = 25.8199  # Ccp, Ccn
+BIAS_CAP_SIDE = 36.51  # Cibn
 
 # layers
 ACTIV = (1, 0)
@@ -91,6 +130,10 @@ def via1(cell, x, y):
 
 def via2(cell, x, y):
     rect(cell, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via3(cell, x, y):
+    rect(cell, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def stack(cell, x, y, bottom, top):
@@ -241,7 +284,25 @@ def interleaved_island(devices, kind, finger, length, units, source, dummy):
     return finger_island(devices, kind, finger, length, *finger_plan(pairs, source, dummy=dummy))
 
 
-def row_block(name, devices, islands, gate_buses, strip_buses, bulk, well):
+def closed_island(devices, kind, finger, length, gates, strips):
+    """An island with a dummy finger at each end whose gate and strips take the net of the
+    end strip, so that it is shorted whether that strip is a rail or a drain."""
+    return finger_island(devices, kind, finger, length, [strips[0], *gates, strips[-1]],
+                         [strips[0], *strips, strips[-1]])
+
+
+def pair_islands(devices, kind, finger, length, gate, units, rail):
+    """Units of one gate whose sources differ, as islands of two fingers around their drain
+    in common-centroid order, with a dummy shorted to the rail at each end of the row;
+    units are (drain, source, fingers)."""
+    dummy = finger_island(devices, kind, finger, length, [rail], [rail, rail])
+    order = interleave([((drain, source), gate, fingers) for drain, source, fingers in units])
+    islands = [finger_island(devices, kind, finger, length, [gate, gate], [source, drain, source])
+               for _, (drain, source) in order]
+    return [dummy, *islands, dummy]
+
+
+def row_block(name, devices, islands, gate_buses, strip_buses, bulk, well, pitch=BUS_PITCH):
     """A row of islands with gate contacts and buses above, strip buses below and a tie
     bar under the bulk bus, which is the lowest."""
     cell = gdstk.Cell(name)
@@ -261,9 +322,9 @@ def row_block(name, devices, islands, gate_buses, strip_buses, bulk, well):
     # The gate contacts sit 0.4 um above the diffusion, so their Metal1 clears the
     # corners of the strips' Metal1 by the 0.18 um space.
     pad_y = snap(top + 0.4)
-    gate_y = {net: snap(pad_y + 0.8 + BUS_PITCH * k) for k, net in enumerate(gate_buses)}
-    strip_y = {net: snap(-0.7 - BUS_PITCH * k) for k, net in enumerate(strip_buses)}
-    strip_y[bulk] = snap(-0.7 - BUS_PITCH * len(strip_buses) - 0.6)
+    gate_y = {net: snap(pad_y + 0.8 + pitch * k) for k, net in enumerate(gate_buses)}
+    strip_y = {net: snap(-0.7 - pitch * k) for k, net in enumerate(strip_buses)}
+    strip_y[bulk] = snap(-0.7 - pitch * len(strip_buses) - 0.6)
     reach = {("gate", net): [] for net in gate_y} | {("strip", net): [] for net in strip_y}
 
     for island, device, offset in placed:
@@ -284,8 +345,12 @@ def row_block(name, devices, islands, gate_buses, strip_buses, bulk, well):
             via1(cell, xc, gate_y[net])
             reach["gate", net].append(xc)
 
-        # source and drain strips
+        # source and drain strips; a strip without a net joins only its own fingers, and on
+        # a narrow finger its Metal1 is lengthened to the 0.09 um2 that M1.d asks
         for strip, net in zip(strips, island.strips):
+            if net is None:
+                rect(cell, METAL1, offset + strip[0], min(strip[1], strip[3] - 0.6), offset + strip[2], strip[3])
+                continue
             xc = offset + (strip[0] + strip[2]) / 2
             rect(cell, METAL1, offset + strip[0], strip[1], offset + strip[2], strip_y[net])
             via1(cell, xc, strip_y[net])
@@ -369,37 +434,73 @@ def guarded(name, block, devices, net, well=False):
 
 # capacitors
 
-def cmim_tabs(cell, cap, dx, dy, xb, xt):
-    """Brings the plates of a cmim placed at (dx, dy) out below its lower edge: the bottom
-    plate on a Metal5 tab at xb, the top plate on a TopMetal1 tab at xt, each down to a
-    Metal3 landing; returns the two landings."""
+def bottom_tab(cell, cap, dx, dy, x, up=False):
+    """Brings the bottom plate of a cmim placed at (dx, dy) out on a Metal5 tab at x, below
+    its lower edge or above its upper one, down to a Metal3 landing; returns the landing."""
+    plate = extent(shapes(cap, METAL5))
+    if up:
+        edge = plate[3] + dy
+        rect(cell, METAL5, x - 0.5, edge - 0.5, x + 0.5, edge + 2.5)
+        stack(cell, x, edge + 2.0, 3, 5)
+        return x, snap(edge + 2.0)
+    edge = plate[1] + dy
+    rect(cell, METAL5, x - 0.5, edge - 2.5, x + 0.5, edge + 0.5)
+    stack(cell, x, edge - 2.0, 3, 5)
+    return x, snap(edge - 2.0)
+
+
+def top_tab(cell, cap, dx, dy, x):
+    """Brings the top plate of a cmim placed at (dx, dy) out below its lower edge on a
+    TopMetal1 tab at x, down to a Metal3 landing; returns the landing."""
     edge = extent(shapes(cap, METAL5))[1] + dy
     upper = extent(shapes(cap, TOPMETAL1))[1] + dy
-
-    # bottom plate
-    rect(cell, METAL5, xb - 0.5, edge - 2.5, xb + 0.5, edge + 0.5)
-    stack(cell, xb, edge - 2.0, 3, 5)
-
-    # top plate
-    rect(cell, TOPMETAL1, xt - 1.0, edge - 3.4, xt + 1.0, upper + 0.5)
-    rect(cell, METAL5, xt - 0.5, edge - 3.6, xt + 0.5, edge - 1.0)
-    rect(cell, TOPVIA1, xt - 0.21, edge - 1.71, xt + 0.21, edge - 1.29)
-    stack(cell, xt, edge - 3.0, 3, 5)
-    return (xb, snap(edge - 2.0)), (xt, snap(edge - 3.0))
+    rect(cell, TOPMETAL1, x - 1.0, edge - 3.4, x + 1.0, upper + 0.5)
+    rect(cell, METAL5, x - 0.5, edge - 3.6, x + 0.5, edge - 1.0)
+    rect(cell, TOPVIA1, x - 0.21, edge - 1.71, x + 0.21, edge - 1.29)
+    stack(cell, x, edge - 3.0, 3, 5)
+    return x, snap(edge - 3.0)
 
 
-def cap_row(name, devices, width, length, pattern, plates):
+def cmim_tabs(cell, cap, dx, dy, xb, xt):
+    """Brings the plates of a cmim placed at (dx, dy) out below its lower edge: the bottom
+    plate at xb, the top plate at xt; returns the two landings."""
+    return bottom_tab(cell, cap, dx, dy, xb), top_tab(cell, cap, dx, dy, xt)
+
+
+def split_cap(name, devices, side, top_net, bottom_net):
+    """One cmim with its top plate bused below it and its bottom plate above it, to sit
+    between the rows that its two plates drive."""
+    cell = gdstk.Cell(name)
+    cap = devices.get("cmim", w=f"{snap(side)}u", l=f"{snap(side)}u")
+    plate = extent(shapes(cap, METAL5))
+    dx, dy = -plate[0], -plate[1]
+    cell.add(gdstk.Reference(cap, (dx, dy)))
+    middle = snap((plate[2] - plate[0]) / 2)
+    block = Block(cell)
+    for net, (x, y), bus in ((top_net, top_tab(cell, cap, dx, dy, middle), -4.6),
+                             (bottom_net, bottom_tab(cell, cap, dx, dy, middle, up=True), plate[3] - plate[1] + 3.2)):
+        rect(cell, METAL3, x - STRAP_WIDTH / 2, min(y, bus) - 0.25, x + STRAP_WIDTH / 2, max(y, bus) + 0.25)
+        via2(cell, x, bus)
+        rect(cell, METAL2, x - 0.3, bus - BUS_WIDTH / 2, x + 0.3, bus + BUS_WIDTH / 2)
+        block.buses.append((net, bus, x - 0.3, x + 0.3))
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    block.box = (bx0, by0, bx1, by1)
+    return block
+
+
+def cap_row(name, devices, width, length, pattern, plates, order=None):
     """Equal cmim units in a row in the order of a pattern such as "ABBA", every plate
     tabbed down to a Metal2 bus of its net below the row; plates maps each letter of the
-    pattern to its (top plate, bottom plate) nets."""
+    pattern to its (top plate, bottom plate) nets, and order may give the buses from the
+    row down, None leaving a level empty."""
     cell = gdstk.Cell(name)
     cap = devices.get("cmim", w=f"{snap(width)}u", l=f"{snap(length)}u")
     plate = extent(shapes(cap, METAL5))
     side = plate[2] - plate[0]
     pitch = snap(side + CAP_GAP)
-    nets = list(dict.fromkeys(net for letter in pattern for net in plates[letter]))
-    bus_y = {net: snap(-4.6 - BUS_PITCH * k) for k, net in enumerate(nets)}
-    reach = {net: [] for net in nets}
+    nets = order or list(dict.fromkeys(net for letter in pattern for net in plates[letter]))
+    bus_y = {net: snap(-4.6 - BUS_PITCH * k) for k, net in enumerate(nets) if net}
+    reach = {net: [] for net in bus_y}
 
     for k, letter in enumerate(pattern):
         left = k * pitch
@@ -424,39 +525,50 @@ def cap_row(name, devices, width, length, pattern, plates):
 
 # resistors
 
-def resistor_chain(name, devices, kind, width, length, segments, start, end):
-    """Straight rppd or rhigh segments side by side, joined in series at alternate ends by
-    Metal1; the chain's start gets a Metal2 bus below it, its end one below or above."""
+def resistor_row(name, devices, chains, width=0.5, pitch=BUS_PITCH):
+    """Chains of straight rppd or rhigh segments side by side, each chain joined in series by
+    Metal1 at alternate ends. A chain is (kind, length, nodes), nodes naming the n + 1 points
+    along its n segments, None for a joint that is not brought out. Each named point drops
+    on Metal1 to a Metal2 bus of its own below the row, or above it for a point at the top."""
     cell = gdstk.Cell(name)
-    body = devices.get(kind, w=f"{snap(width)}u", l=f"{snap(length)}u", b=0, ps="0.18u")
-    pads = shapes(body, METAL1)
-    if len(pads) != 2:
-        sys.exit(f"{kind}: {len(pads)} contact pads drawn, 2 expected")
-    low, high = pads
-    # The GDS needs EXTBlock on both resistors and nSD on rhigh, which Magic's own
-    # generator leaves out. The kit's PCells draw them, and a body without them
-    # stops the drawing.
-    markers = [EXTBLOCK, NSD] if kind == "rhigh" else [EXTBLOCK]
-    missing = [layer for layer in markers if not shapes(body, layer)]
-    if missing:
-        sys.exit(f"{kind}: the device cell has nothing on {missing}")
     pitch = snap(width + RESISTOR_GAP)
-    for k in range(segments):
-        cell.add(gdstk.Reference(body, (k * pitch, 0)))
-    for k in range(segments - 1):
-        pad = high if k % 2 == 0 else low
-        rect(cell, METAL1, k * pitch + pad[0], pad[1], (k + 1) * pitch + pad[2], pad[3])
+    points = []  # (net, x, pad box, top)
+    x = 0.0
+    for kind, length, nodes in chains:
+        body = devices.get(kind, w=f"{snap(width)}u", l=f"{snap(length)}u", b=0, ps="0.18u")
+        pads = shapes(body, METAL1)
+        if len(pads) != 2:
+            sys.exit(f"{kind}: {len(pads)} contact pads drawn, 2 expected")
+        # The GDS needs EXTBlock on both resistors and nSD on rhigh, which Magic's own
+        # generator leaves out. The kit's PCells draw them, and a body without them
+        # stops the drawing.
+        markers = [EXTBLOCK, NSD] if kind == "rhigh" else [EXTBLOCK]
+        missing = [layer for layer in markers if not shapes(body, layer)]
+        if missing:
+            sys.exit(f"{kind}: the device cell has nothing on {missing}")
+
+        # point k lies at the top of the chain for odd k, at the bottom for even k
+        segments = len(nodes) - 1
+        for k in range(segments):
+            cell.add(gdstk.Reference(body, (x + k * pitch, 0)))
+        for k, net in enumerate(nodes):
+            pad = pads[k % 2]
+            if 0 < k < segments:
+                rect(cell, METAL1, x + (k - 1) * pitch + pad[0], pad[1], x + k * pitch + pad[2], pad[3])
+                middle = x + (k - 0.5) * pitch
+            else:
+                middle = x + min(k, segments - 1) * pitch
+            if net:
+                points.append((net, snap(middle + (pad[0] + pad[2]) / 2), pad, k % 2 == 1))
+        x += segments * pitch + RESISTOR_GAP
 
     block = Block(cell)
-    last = (segments - 1) * pitch
-    below = snap(low[1] - 0.8)
-    ends = [(start, 0.0, low, below)]
-    if segments % 2:
-        ends.append((end, last, high, snap(high[3] + 0.8)))
-    else:
-        ends.append((end, last, low, snap(below - BUS_PITCH)))
-    for net, dx, pad, y in ends:
-        xc = dx + (pad[0] + pad[2]) / 2
+    low = min(pad[1] for _, _, pad, top in points if not top)
+    high = max(pad[3] for _, _, pad, top in points if top) if any(top for *_, top in points) else 0
+    levels = {}
+    for net, xc, pad, top in points:
+        count = sum(1 for _, side in levels if side == top)
+        y = levels.setdefault((net, top), snap(high + 0.8 + pitch * count) if top else snap(low - 0.8 - pitch * count))
         rect(cell, METAL1, xc - 0.15, min(y, pad[1]), xc + 0.15, max(y, pad[3]))
         via1(cell, xc, y)
         rect(cell, METAL2, xc - 0.3, y - BUS_WIDTH / 2, xc + 0.3, y + BUS_WIDTH / 2)
@@ -474,22 +586,38 @@ class Assembly:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.buses = []
+        self.over = set()  # buses that reach their strap on Metal4
         self.terminals = []  # (net, x, y): points on Metal3 that a strap must reach
         self.straps = {}
 
-    def place(self, block, x, top):
-        """Places a block with its top edge at top and its left edge at x."""
+    def place(self, block, x, top, over=False):
+        """Places a block with its top edge at top and its left edge at x; over takes its
+        buses left to their straps on Metal4, across the Metal2 of blocks on the other side."""
         dx, dy = x - block.box[0], top - block.box[3]
         self.cell.add(gdstk.Reference(block.cell, (dx, dy)))
         for net, y, x0, x1 in block.buses:
-            self.buses.append((net, y + dy, x0 + dx, x1 + dx))
+            bus = (net, snap(y + dy), snap(x0 + dx), snap(x1 + dx))
+            self.buses.append(bus)
+            if over:
+                self.over.add(bus)
         return (block.box[0] + dx, block.box[1] + dy, block.box[2] + dx, block.box[3] + dy)
 
     def strap(self, net, x):
         """Joins every bus and terminal of a net with a vertical Metal3 strap at x."""
         ys = []
-        for bus_net, y, x0, x1 in self.buses:
+        for bus in self.buses:
+            bus_net, y, x0, x1 = bus
             if bus_net != net:
+                continue
+            if bus in self.over:
+                step = x0 - 0.4
+                rect(self.cell, METAL2, step - 0.15, y - BUS_WIDTH / 2, x0 + 0.1, y + BUS_WIDTH / 2)
+                via2(self.cell, step, y)
+                rect(self.cell, METAL3, step - 0.15, y - 0.25, step + 0.15, y + 0.25)
+                via3(self.cell, step, y)
+                rect(self.cell, METAL4, x - 0.25, y - BUS_WIDTH / 2, step + 0.25, y + BUS_WIDTH / 2)
+                via3(self.cell, x, y)
+                ys.append(y)
                 continue
             if x > x1 - 0.25:
                 rect(self.cell, METAL2, x1 - 0.1, y - BUS_WIDTH / 2, x + 0.25, y + BUS_WIDTH / 2)
@@ -639,14 +767,190 @@ def biasmir(devices):
     return assembly
 
 
+# conveyor
+
+CONVEYOR_PORTS = ["y", "x", "xs", "z", "vmid", "ibn", "ibp", "reset", "vdd", "vss"]
+
+# Wiring capacitance on these nodes adds poles inside the follower loop, which costs its
+# margin: they are bused nearest the devices and strapped with empty columns beside them.
+SLOW_NETS = ["g", "nd", "d", "e4", "e3", "f1", "f2", "tail"]
+# The swinging nodes, and the cascode gate lines that no capacitor holds still, are
+# strapped apart too; the divider's midpoints are kept off y and xs.
+SPACED_NETS = SLOW_NETS + ["x", "xs", "y", "m", "r", "vbpc", "vbnc"]
+# Buses nearest the devices first. Coupling between the pair's inputs m and r costs Q in
+# the filter, so m leads and a quiet net lies between them.
+BUS_ORDER = ["m", *SLOW_NETS]
+WIDE_PITCH = 1.0
+
+
+def conveyor_rows(devices):
+    """The device rows from top to bottom: (name, kind, islands, guarded)."""
+    def size(name):
+        return CONVEYOR[name][:2]
+
+    fingers = {name: value[2] for name, value in CONVEYOR.items()}
+    loads = finger_plan([("d", "e4"), ("d", "e3")], "vdd", start=("d", "e3"), end=("d", "e4"))
+    return [
+        ("bias_p", "pmos", [
+            interleaved_island(devices, "pmos", *size("mbp"), [(drain, "ibp", fingers["mbp"]) for drain in ("ibp", "vbnc", "vcn", "nb")], "vdd", "vdd"),
+            finger_island(devices, "pmos", *size("mpa"), ["vbpc"], ["bpb", "vbpc"]),
+            finger_island(devices, "pmos", *size("mpr"), ["ibp"], ["vdd", "gr"])], False),
+        ("load", "pmos", [closed_island(devices, "pmos", *size("m3"), *loads)], False),
+        ("load_cascode", "pmos", pair_islands(devices, "pmos", *size("m3c"), "vbpc", [("d", "e3", fingers["m3c"]), ("g", "e4", fingers["m3c"])], "vdd"), False),
+        ("driver_p", "pmos", [interleaved_island(devices, "pmos", *size("mpx"), [("px", "g", fingers["mpx"]), ("pc", "g", fingers["mpx"])], "vdd", "vdd")], False),
+        ("driver_p_cascode", "pmos", pair_islands(devices, "pmos", *size("mpxc"), "vbpc", [("x", "px", fingers["mpxc"]), ("ndg", "pc", fingers["mpxc"])], "vdd"), False),
+        ("mirror_p", "pmos", [interleaved_island(devices, "pmos", *size("mpd"), [("pdm", "pdg", fingers["mpd"]), ("pzm", "pdg", fingers["mpd"])], "vdd", "vdd")], False),
+        ("mirror_p_cascode", "pmos", pair_islands(devices, "pmos", *size("mpdc"), "vbpc", [("pdg", "pdm", fingers["mpdc"]), ("z", "pzm", fingers["mpdc"])], "vdd"), False),
+        ("mirror_n_cascode", "nmos", pair_islands(devices, "nmos", *size("mndc"), "vbnc", [("ndg", "ndm", fingers["mndc"]), ("z", "nzm", fingers["mndc"])], "vss"), False),
+        ("mirror_n", "nmos", [interleaved_island(devices, "nmos", *size("mnd"), [("ndm", "ndg", fingers["mnd"]), ("nzm", "ndg", fingers["mnd"])], "vss", "vss")], False),
+        ("driver_n_cascode", "nmos", [
+            *pair_islands(devices, "nmos", *size("mnxc"), "vbnc", [("x", "nx", fingers["mnxc"]), ("pdg", "nc", fingers["mnxc"])], "vss"),
+            closed_island(devices, "nmos", *size("m6c"), ["vbnc"], ["n6", "nb"])], False),
+        ("driver_n", "nmos", [
+            interleaved_island(devices, "nmos", *size("mnx"), [("nx", "nd", fingers["mnx"]), ("nc", "nd", fingers["mnx"])], "vss", "vss"),
+            closed_island(devices, "nmos", *size("m6"), ["nb"], ["vss", "n6"])], False),
+        ("pair_cascode", "nmos", [
+            *pair_islands(devices, "nmos", *size("m1c"), "vcn", [("d", "f1", fingers["m1c"]), ("g", "f2", fingers["m1c"])], "vss"),
+            finger_island(devices, "nmos", *size("mncn"), ["vcn"], ["rcn", "vcn"]),
+            finger_island(devices, "nmos", *size("mna"), ["vbnc"], ["bnb", "vbnc"])], False),
+        ("pair", "nmos", [interleaved_island(devices, "nmos", *size("m1"), [("f1", "m", fingers["m1"]), ("f2", "r", fingers["m1"])], "tail", "tail")], True),
+        ("pseudo", "nmos", [
+            finger_island(devices, "nmos", *size("mrm"), ["reset"], ["a", "m"]),
+            finger_island(devices, "nmos", *size("mpm"), ["gr", "gr"], ["a", None, "m"]),
+            finger_island(devices, "nmos", *size("mpm"), ["gr", "gr"], ["vmid", None, "r"]),
+            finger_island(devices, "nmos", *size("mrm"), ["reset"], ["vmid", "r"]),
+            finger_island(devices, "nmos", *size("mrep"), *finger_plan([("gr", "gr")] * (fingers["mrep"] // 2), "vmid"))], True),
+        ("bias_n", "nmos", [interleaved_island(devices, "nmos", *size("mbn"), [("ibn", "ibn", fingers["mbn"]), ("vbpc", "ibn", fingers["mbn"]), ("tail", "ibn", fingers["mt"])], "vss", "vss")], False),
+    ]
+
+
+def flipped(block):
+    """A block mirrored top to bottom."""
+    cell = gdstk.Cell(block.cell.name + "_flipped")
+    cell.add(gdstk.Reference(block.cell, x_reflection=True))
+    x0, y0, x1, y1 = block.box
+    return Block(cell, [(net, -y, a, b) for net, y, a, b in block.buses], (x0, -y1, x1, -y0))
+
+
+def tracks(spans, spaced=()):
+    """Strap columns for nets by their (low, high) spans, in order from the preferred side,
+    shared where spans are 1 um apart. A spaced net keeps both neighbouring columns empty
+    along its span and is packed first, nearest that side. Returns each net's column index."""
+    used = []  # per column: (low, high, spaced)
+
+    def fits(k, low, high, wide):
+        if k < len(used) and any(l <= high + 1.0 and h >= low - 1.0 for l, h, _ in used[k]):
+            return False
+        return all(not (wide or other) or l > high + 1.0 or h < low - 1.0
+                   for n in (k - 1, k + 1) if 0 <= n < len(used) for l, h, other in used[n])
+
+    column = {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[0] not in spaced, -item[1][1])):
+        k = 0
+        while not fits(k, low, high, net in spaced):
+            k += 1
+        while len(used) <= k:
+            used.append([])
+        used[k].append((low, high, net in spaced))
+        column[net] = k
+    return column
+
+
+def iccii(devices):
+    rows = conveyor_rows(devices)
+    for side in (DIVIDER_CAP_SIDE, MILLER_CAP_SIDE, COUPLING_CAP_SIDE, BIAS_CAP_SIDE):
+        devices.want("cmim", w=f"{snap(side)}u", l=f"{snap(side)}u")
+    for kind, length in (("rhigh", AVERAGING_SEGMENT), ("rhigh", GATE_LINE_SEGMENT), ("rppd", BIAS_RESISTOR), ("rppd", CASCODE_RESISTOR)):
+        devices.want(kind, w="0.5u", l=f"{snap(length)}u", b=0, ps="0.18u")
+    devices.make()
+
+    blocks = {}
+    for name, kind, islands, ring in rows:
+        well = kind == "pmos"
+        rail = "vdd" if well else "vss"
+        gates = list(dict.fromkeys(net for island in islands for net in island.gates))
+        strips = list(dict.fromkeys(net for island in islands for net in island.strips if net not in (None, rail)))
+        gates.sort(key=lambda net: BUS_ORDER.index(net) if net in BUS_ORDER else len(BUS_ORDER))
+        strips.sort(key=lambda net: BUS_ORDER.index(net) if net in BUS_ORDER else len(BUS_ORDER))
+        block = row_block(f"iccii_{name}", devices, islands, gates, strips, rail, well, WIDE_PITCH)
+        blocks[name] = guarded(f"iccii_{name}_ring", block, devices, rail, well) if ring else block
+
+    # The divider's four units form a 2 by 2 group: Cy and Cx on one diagonal, Cr1 and Cr2
+    # on the other. In both rows vmid is bused between m and r, and y or xs one level beyond.
+    blocks["divider_top"] = cap_row("iccii_divider_top", devices, DIVIDER_CAP_SIDE, DIVIDER_CAP_SIDE, "AB",
+                                    {"A": ("m", "y"), "B": ("r", "vmid")}, ["m", "vmid", "r", None, "y"])
+    blocks["divider_bottom"] = cap_row("iccii_divider_bottom", devices, DIVIDER_CAP_SIDE, DIVIDER_CAP_SIDE, "BA",
+                                       {"A": ("m", "xs"), "B": ("r", "vmid")}, ["m", "vmid", "r", None, "xs"])
+    blocks["miller"] = cap_row("iccii_miller", devices, MILLER_CAP_SIDE, MILLER_CAP_SIDE, "A", {"A": ("e4", "x")})
+    blocks["gate_coupling"] = split_cap("iccii_gate_coupling", devices, COUPLING_CAP_SIDE, "nd", "g")
+    blocks["cascode_coupling"] = cap_row("iccii_cascode_coupling", devices, COUPLING_CAP_SIDE, COUPLING_CAP_SIDE, "A", {"A": ("vcn", "tail")})
+    blocks["bias_cap"] = cap_row("iccii_bias_cap", devices, BIAS_CAP_SIDE, BIAS_CAP_SIDE, "A", {"A": ("ibn", "vss")})
+
+    # The averaging lines are one chain from y to xs with a at its middle, so Ry1-4 and
+    # Rx1-4 lie side by side in mirror order. The row is flipped so that the chains'
+    # starts face the transistors.
+    blocks["resistors"] = flipped(resistor_row("iccii_resistors", devices, [
+        ("rhigh", AVERAGING_SEGMENT, ["y", None, None, None, "a", None, None, None, "xs"]),
+        ("rhigh", GATE_LINE_SEGMENT, ["nb", None, None, None, None, None, "nd"]),
+        ("rppd", BIAS_RESISTOR, ["bnb", "vss"]),
+        ("rppd", BIAS_RESISTOR, ["bpb", "vdd"]),
+        ("rppd", CASCODE_RESISTOR, ["tail", "rcn"])], pitch=WIDE_PITCH))
+
+    # First stage and bias left of the straps, the output stages right of them.
+    left = ["miller", "load", "load_cascode", "pair_cascode", "pair", "divider_top", "divider_bottom", "pseudo",
+            "bias_n", "bias_p", "cascode_coupling", "bias_cap"]
+    right = ["mirror_n", "mirror_n_cascode", "driver_p_cascode", "driver_p", "gate_coupling", "driver_n",
+             "driver_n_cascode", "mirror_p_cascode", "mirror_p", "resistors"]
+    tops, spans, sides = {}, {}, {}
+    for side, column in (("left", left), ("right", right)):
+        top = 0.0
+        for name in column:
+            tops[name] = top
+            box = blocks[name].box
+            for net, y, _, _ in blocks[name].buses:
+                y += top - box[3]
+                low, high = spans.get(net, (y, y))
+                spans[net] = (min(low, y), max(high, y))
+                sides.setdefault(net, set()).add(side)
+            top -= box[3] - box[1] + BLOCK_GAP
+
+    # Nets of one column are strapped on that column's side of the field, slow nets nearest
+    # it, and nets of both columns in the middle; vss, which the ring joins at the bottom,
+    # runs the whole height.
+    spans["vss"] = (-float("inf"), spans["vss"][1])
+    groups = [[net for net in spans if sides[net] == {side}] for side in ("left", "right")]
+    groups.insert(1, [net for net in spans if len(sides[net]) == 2])
+    column, start = {}, 0
+    for k, group in enumerate(groups):
+        packed = tracks({net: spans[net] for net in group}, SPACED_NETS)
+        count = max(packed.values()) + 1 if packed else 0
+        for net, index in packed.items():
+            column[net] = start + (count - 1 - index if k == 2 else index)
+        start += count + 1
+    field = snap(STRAP_PITCH * start)
+
+    assembly = Assembly("iccii")
+    for name in left:
+        assembly.place(blocks[name], -(blocks[name].box[2] - blocks[name].box[0]), tops[name])
+    for name in right:
+        assembly.place(blocks[name], field + 1.0, tops[name], over=True)
+    for net, k in column.items():
+        assembly.strap(net, snap(1.0 + STRAP_PITCH * k))
+
+    for net in CONVEYOR_PORTS:
+        assembly.label_bus(net)
+    assembly.ring(devices)
+    return assembly
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="*", default=["swbank", "biasmir"])
+    parser.add_argument("cells", nargs="*", default=["swbank", "biasmir", "iccii"])
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
     for name in args.cells:
         devices = Devices(OUT / "devices" / name)
-        assembly = {"swbank": swbank, "biasmir": biasmir}[name](devices)
+        assembly = {"swbank": swbank, "biasmir": biasmir, "iccii": iccii}[name](devices)
         library = gdstk.Library(name)
         library.add(assembly.cell, *assembly.cell.dependencies(True))
         library.write_gds(str(OUT / f"{name}.gds"))
