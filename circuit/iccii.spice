@@ -91,8 +91,8 @@ Xmpxc x vbpc px vdd sg13_lv_pmos w=10u l=0.25u ng=8 as=2.275p ad=1.9p ps=16.14u 
 Xmnxc x vbnc nx vss sg13_lv_nmos w=4.32u l=0.25u ng=4 as=1.1448p ad=0.8208p ps=8.6u pd=5.84u
 Xmnx nx nd vss vss sg13_lv_nmos w=4.32u l=0.18u ng=8 as=0.9828p ad=0.8208p ps=9.04u pd=7.36u   $ 8 fingers of m6
 
-* compensation: 100 fF from the mirror's cascode source e4 to X (current-buffered Miller)
-XCc e4 x cap_cmim w=8.165u l=8.165u
+* compensation from the mirror's cascode source e4 to X (current-buffered Miller)
+XCc e4 x cap_cmim w=8.944u l=8.944u                                                     $ 120 fF: margin with the drawn cell's wiring
 
 * full-scale copies of the driver, cascoded as the driver
 Xmnc nc nd vss vss sg13_lv_nmos w=4.32u l=0.18u ng=8 as=0.9828p ad=0.8208p ps=9.04u pd=7.36u    $ = mnx

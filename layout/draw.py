@@ -50,12 +50,13 @@ CONVEYOR = {
     "m1c": (2.1, 0.25, 6),
     "m3": (2.0, 0.25, 3),
     "m3c": (2.0, 0.25, 6),
-    "mrep": (4.0, 2.0, 4),
+    "mrep": (4.0, 4.0, 4),
     "mpm": (0.15, 4.0, 1),  # and the other three pseudo-resistor devices
     "mrm": (0.15, 0.13, 1),
+    "mrb": (0.3, 0.13, 1),
     "m6": (0.54, 0.18, 1),
     "m6c": (0.54, 0.25, 1),
-    "mnx": (1.08, 0.18, 4),
+    "mnx": (0.54, 0.18, 8),  # and mnc, in m6's fingers
     "mnxc": (1.08, 0.25, 4),
     "mpx": (1.25, 0.18, 8),
     "mpxc": (1.25, 0.25, 8),
@@ -65,13 +66,14 @@ CONVEYOR = {
     "mndc": (2.025, 0.75, 8),
 }
 # segment lengths, all 0.5 um wide
-BIAS_RESISTOR = 85.0  # Rbn, Rbp
+NCASCODE_RESISTOR = 110.0  # Rbn
+PCASCODE_RESISTOR = 85.0  # Rbp
 CASCODE_RESISTOR = 58.0  # Rcn
 AVERAGING_SEGMENT = 92.0  # Ry1-4, Rx1-4
 GATE_LINE_SEGMENT = 100.0  # Rb1-6
 # cmim sides
 DIVIDER_CAP_SIDE = 5.4772  # Cy, Cx, Cr1, Cr2
-MILLER_CAP_SIDE = 8.165  # Cc
+MILLER_CAP_SIDE = 8.944  # Cc
 COUPLING_CAP_SIDE = 25.8199  # Ccp, Ccn
 BIAS_CAP_SIDE = 36.51  # Cibn
 
@@ -808,7 +810,8 @@ def conveyor_rows(devices):
             closed_island(devices, "nmos", *size("m6c"), ["vbnc"], ["n6", "nb"])], False),
         ("driver_n", "nmos", [
             interleaved_island(devices, "nmos", *size("mnx"), [("nx", "nd", fingers["mnx"]), ("nc", "nd", fingers["mnx"])], "vss", "vss"),
-            closed_island(devices, "nmos", *size("m6"), ["nb"], ["vss", "n6"])], False),
+            closed_island(devices, "nmos", *size("m6"), ["nb"], ["vss", "n6"]),
+            finger_island(devices, "nmos", *size("mrb"), ["reset"], ["nb", "nd"])], False),
         ("pair_cascode", "nmos", [
             *pair_islands(devices, "nmos", *size("m1c"), "vcn", [("d", "f1", fingers["m1c"]), ("g", "f2", fingers["m1c"])], "vss"),
             finger_island(devices, "nmos", *size("mncn"), ["vcn"], ["rcn", "vcn"]),
@@ -860,7 +863,7 @@ def iccii(devices):
     rows = conveyor_rows(devices)
     for side in (DIVIDER_CAP_SIDE, MILLER_CAP_SIDE, COUPLING_CAP_SIDE, BIAS_CAP_SIDE):
         devices.want("cmim", w=f"{snap(side)}u", l=f"{snap(side)}u")
-    for kind, length in (("rhigh", AVERAGING_SEGMENT), ("rhigh", GATE_LINE_SEGMENT), ("rppd", BIAS_RESISTOR), ("rppd", CASCODE_RESISTOR)):
+    for kind, length in (("rhigh", AVERAGING_SEGMENT), ("rhigh", GATE_LINE_SEGMENT), ("rppd", NCASCODE_RESISTOR), ("rppd", PCASCODE_RESISTOR), ("rppd", CASCODE_RESISTOR)):
         devices.want(kind, w="0.5u", l=f"{snap(length)}u", b=0, ps="0.18u")
     devices.make()
 
@@ -892,8 +895,8 @@ def iccii(devices):
     blocks["resistors"] = flipped(resistor_row("iccii_resistors", devices, [
         ("rhigh", AVERAGING_SEGMENT, ["y", None, None, None, "a", None, None, None, "xs"]),
         ("rhigh", GATE_LINE_SEGMENT, ["nb", None, None, None, None, None, "nd"]),
-        ("rppd", BIAS_RESISTOR, ["bnb", "vss"]),
-        ("rppd", BIAS_RESISTOR, ["bpb", "vdd"]),
+        ("rppd", NCASCODE_RESISTOR, ["bnb", "vss"]),
+        ("rppd", PCASCODE_RESISTOR, ["bpb", "vdd"]),
         ("rppd", CASCODE_RESISTOR, ["tail", "rcn"])], pitch=WIDE_PITCH))
 
     # First stage and bias left of the straps, the output stages right of them.
