@@ -35,7 +35,7 @@ XR4e r4d  vmid vss rppd w=1u l=9.42u b=0
 * C1 and C2: four units each, every unit through its own lead resistor to its own switch.
 * The always-on unit is 8 pF less the 0.3 pF fixed on n1 and n2 (conveyor Y and Z, R3, wiring),
 * so the high range sees 8 pF and the low range 32 pF: ratio 4.
-* The lead resistors (97 Ohm at tt, w Rl Cu = 0.039 rad at 8 MHz) scale with frequency as the
+* The lead resistors (180 Ohm at tt, w Rl Cu = 0.072 rad at 8 MHz) scale with frequency as the
 * conveyors' transistor lag does, in both ranges.
 XC1f n1 p1f  cap_cmim w=71.65u l=71.65u
 XC1a n1 p1u1 cap_cmim w=73.03u l=73.03u
@@ -45,14 +45,14 @@ XC2f iin p2f  cap_cmim w=71.65u l=71.65u
 XC2a iin p2u1 cap_cmim w=73.03u l=73.03u
 XC2b iin p2u2 cap_cmim w=73.03u l=73.03u
 XC2c iin p2u3 cap_cmim w=73.03u l=73.03u
-XRl1f p1f  c1f  vss rppd w=4u l=1.22u b=0
-XRl1a p1u1 c1u1 vss rppd w=4u l=1.22u b=0
-XRl1b p1u2 c1u2 vss rppd w=4u l=1.22u b=0
-XRl1c p1u3 c1u3 vss rppd w=4u l=1.22u b=0
-XRl2f p2f  c2f  vss rppd w=4u l=1.22u b=0
-XRl2a p2u1 c2u1 vss rppd w=4u l=1.22u b=0
-XRl2b p2u2 c2u2 vss rppd w=4u l=1.22u b=0
-XRl2c p2u3 c2u3 vss rppd w=4u l=1.22u b=0
+XRl1f p1f  c1f  vss rppd w=4u l=2.5u b=0
+XRl1a p1u1 c1u1 vss rppd w=4u l=2.5u b=0
+XRl1b p1u2 c1u2 vss rppd w=4u l=2.5u b=0
+XRl1c p1u3 c1u3 vss rppd w=4u l=2.5u b=0
+XRl2f p2f  c2f  vss rppd w=4u l=2.5u b=0
+XRl2a p2u1 c2u1 vss rppd w=4u l=2.5u b=0
+XRl2b p2u2 c2u2 vss rppd w=4u l=2.5u b=0
+XRl2c p2u3 c2u3 vss rppd w=4u l=2.5u b=0
 Xsw c1u1 c1u2 c1u3 c2u1 c2u2 c2u3 c1f c2f range_lo vdd vss swbank
 
 * wire load estimates, top-level routing between blocks
