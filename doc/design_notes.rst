@@ -243,13 +243,13 @@ stage (a cascoded 24/0.35 um NMOS pair on 65 uA, with a cascoded PMOS mirror)
 drives the PMOS driver's gate g directly and the NMOS driver's gate nd through
 1 pF, while a 1.6 MOhm rhigh line holds nd at the gate of a 1/8 replica that
 carries Ibp, so both drivers add their gm at f0 and the driver idles at
-40 uA. The 100 fF compensation capacitor runs from X to the mirror's cascode
-source e4, a low-impedance node, so the pole splits without a zero in the right
+40 uA. The compensation capacitor (120 fF on the drawn cell) runs from X to the
+mirror's cascode source e4, a low-impedance node, so the pole splits without a zero in the right
 half plane. Full-scale copies of both drivers, turned round by 1:1 cascoded
 mirrors, give Z = -I(X). Figures in this section are from ``signoff sim`` on
 the schematic at the named corner, or from a probe deck, which says so.
 
-.. list-table:: Schematic figures of the class-AB conveyor
+.. list-table:: Schematic figures of the class-AB conveyor with 100 fF, before it was drawn
    :header-rows: 1
 
    * - Figure
@@ -282,14 +282,36 @@ the schematic at the named corner, or from a probe deck, which says so.
      - ``divider``
 
 Lead resistors against the transistor lag
-   Each capacitor unit has its own rppd lead resistor, 4/1.22 um, 97 Ohm at
-   tt (probe deck). Its lead w Rl Cu is 0.039 rad at 8 MHz in the high range
-   and the same at f0/4 in the low range, where four units conduct, so it
-   scales with frequency as the conveyors' transistor lag does and cancels it
-   in both ranges. The always-on unit is 71.65 um square, 8 pF less the
-   0.3 pF that the conveyors, R3 and the wiring fix on n1 and n2, which the
-   ratio of 3.89 with four equal units gave. ``ac`` at tt then reads q_hi 4.97,
-   q_lo 4.35 and a ratio of 3.999.
+   Each capacitor unit has its own rppd lead resistor. Its lead w Rl Cu
+   scales with frequency as the conveyors' transistor lag does, and the low
+   range's four units each carry their own, so it cancels the lag in both
+   ranges. On the schematic conveyor 4/1.22 um (97 Ohm at tt, probe deck)
+   gave q_hi 4.97 at tt. The drawn conveyor lags more (0.048 rad at 8 MHz in
+   ``iccii_ac`` at tt, extracted, against 0.031 on the schematic), and the
+   leads were sized again on it: ``ac`` at the five corners, extracted, gave
+   q_hi 6.55 (tt), 7.01 (ss_cold) and 7.73 (ff_cold) with 1.22 um, 4.40 to
+   4.90 with 2.8 um, and 4.37 to 5.27 with 2.5 um (180 Ohm, 0.072 rad at
+   8 MHz), which is kept. The lead resistor also puts a zero at
+   1/(2 pi Rl Cu), about 110 MHz, so the response at 10 f0 rises with it:
+   stop_hi_err reads 5.5 to 6.1 dB with 1.22 um and 6.6 to 7.2 dB with
+   2.5 um. The specification's Q and gain rows were put first, and the
+   project's 6 dB row on the response at 10 f0 is listed in
+   ``signoff/pending``.
+
+   The always-on unit is 71.65 um square, 8 pF less the 0.3 pF that the
+   conveyors, R3 and the wiring fix on n1 and n2, which the ratio of 3.89
+   with four equal units gave. ``ac`` gives a ratio of 3.999 at tt on the
+   schematic and 3.94 to 3.96 at the five corners with the three drawn cells
+   extracted.
+
+Compensation against the drawn conveyor
+   With 100 fF from e4 to X the drawn conveyor's follower read 58.1 degrees
+   at tt and 49.6 at ff_cold (Layout). In copies of the extracted netlist,
+   120 fF gave 61.5 degrees at ff_cold and 130 fF gave 65.5, while the
+   divider at 60 fF in place of 45 fF took it to 35.5 (more loop gain) and
+   1 pF on each cascode gate line to its rail to 57.4. 120 fF was drawn:
+   ``follower`` on the extracted cell reads 65.6 degrees at tt, 61.5 at
+   ff_cold and 59.6 at ff_hot. The cost is lag, which the leads take.
 
 Pseudo-resistor chains and the operating point at ss_cold
    With four 0.15/2 um pseudo-resistors in series from a to m, ``ac`` and
