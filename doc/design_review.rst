@@ -139,8 +139,11 @@ whether it is met on the schematic or listed in ``signoff/pending``.
      - A configuration of kind analog runs ``ac`` at every corner on
        ``dogif_core`` with the three extracted cells under the same limits,
        and ``model`` is compared with its f0.
-     - Not built yet: the layout does not exist (``extracted_core`` in
-       ``signoff/pending``).
+     - ``signoff/dogif.toml`` simulates the three drawn cells extracted in
+       every filter bench, so ``f0_hi``, ``f0_ratio``, ``q_hi`` and their
+       mismatch rows are judged on them. The extracted conveyor raised Q at tt
+       from 4.90 to 5.90 with the first leads, as this case foresaw, and the
+       leads were sized again on it. ``model`` is not built yet.
    * - S2
      - The control logic can release the high range before bias and vmid have
        settled, because its count only delays ``ready``.
@@ -193,10 +196,10 @@ table.
        remains cancelled by a 97 Ohm lead resistor in series with every
        capacitor unit, which scales with frequency in both ranges.
      - Rows ``q_hi``, ``gain_hi``, ``gain_lo`` and their mismatch rows; own
-       rows ``sw_lead_hi``, ``sw_lead_lo``, ``lag_hi`` and ``lag_lo``. On the
-       schematic q_hi is 4.56 to 5.65. ``lag_hi`` spreads 0.0100 rad to
-       ss_cold, at its edge, and is listed in ``signoff/pending`` when the
-       sign-off run misses it.
+       rows ``sw_lead_hi``, ``sw_lead_lo``, ``lag_hi`` and ``lag_lo``. With the
+       three cells extracted q_hi is 4.37 to 5.27 at the five corners. The
+       drawn conveyor's lag spreads 0.015 rad from tt to ss_cold (``lag_hi``,
+       listed in ``signoff/pending``).
    * - T2
      - About 1.1 pF on the output conveyor's X was copied to ``iout``: the
        high range read -17.6 dB at 100 MHz against the ideal -35.7 dB, and
@@ -207,7 +210,10 @@ table.
        about 0.24 pF by a count of the netlist's capacitors and device drains,
        the next conveyor's Y included.
      - Own rows ``stop_hi`` and ``stop_lo`` at every corner: 4.3 to 4.9 dB and
-       0.6 to 0.7 dB from the ideal biquad on the schematic, against 6 dB.
+       0.6 to 0.7 dB from the ideal biquad on the schematic, against 6 dB. On
+       the drawn conveyor the lead resistors that cancel its larger lag add a
+       zero near 110 MHz, and ``stop_hi`` reads 6.6 to 7.2 dB, listed in
+       ``signoff/pending``.
    * - T3
      - Noise read 23.7 pA/rtHz. The divider's rppd lines gave 6.1 pA/rtHz a
        conveyor, and a per-device breakdown looked implausible.
@@ -223,7 +229,8 @@ table.
      - moderate
      - The always-on unit is 71.65 um square, 8 pF less the 0.3 pF fixed on
        each node.
-     - ``f0_ratio`` and its mismatch row: 3.988 to 4.005 on the schematic.
+     - ``f0_ratio`` and its mismatch row: 3.988 to 4.005 on the schematic,
+       3.94 to 3.96 at the five corners with the three cells extracted.
    * - T5
      - ``pm_out`` read 57.5 degrees at ff_cold before layout.
      - moderate
@@ -389,11 +396,14 @@ probe deck of the ``ac`` deck's operating point, which says so.
        8.9 dB of closed-loop peaking at tt, and 20 fF more on e4 takes it to
        1.1 dB.
      - blocking for layout
-     - Partly. With the bias changes of V3 the margin reads 3.3 dB at tt and
-       6.2 dB at ff_hot (``follower``). Twice the width in m3c and m4c gives
-       1 dB more with 20 fF on e4 but costs 7 degrees of phase margin at
-       ff_hot, so it was not taken. The layout keeps e4 short.
-     - ``follower`` and ``pm_out`` on the extracted conveyor.
+     - With the bias changes of V3 the schematic's gain margin reads 3.3 dB
+       at tt and 6.2 dB at ff_hot (``follower``). Twice the width in m3c and
+       m4c gave 1 dB more with 20 fF on e4 but cost 7 degrees of phase margin
+       at ff_hot, so it was not taken. The drawn cell read 49.6 degrees at
+       ff_cold with 100 fF, and the compensation is now 120 fF: 65.6 degrees
+       at tt, 61.5 at ff_cold and 59.6 at ff_hot, extracted.
+     - ``follower`` (own row ``follower_pm`` and the conveyor's locked ``pm``)
+       and ``pm_out``, on the extracted conveyor.
    * - V3
      - The NMOS driver and its copy sat 71 mV below saturation at ss_cold, and
        the mirror's output cascode m4c is in triode at ff_hot.
