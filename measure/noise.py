@@ -17,7 +17,8 @@ DIVIDER = r"xc[yx]|xcr\d|xr[yx]\d+|xmp[mr]\d+|xmpr|xmrep|xmr[mr]"
 X_STAGE = r"xmt|xm[1-4]c?|xmbn|xcibn|xmbpb|xmncn|xrcn|xccn|xcc|xmpxc?|xmnxc?|xmbpc|xm6c?|xrb\d|xccp|xmrb"
 Z_PATH = r"xm(nc|ncc|pc|pcc|pd|pdc|pz|pzc|nd|ndc|nz|nzc)"
 CASCODE_BIAS = r"xmbp|xmbpa|xmna|xrbn|xmbna|xmpa|xrbp"
-# An extracted conveyor has Magic's device names, so it is one group of its own.
+# An extracted conveyor has Magic's device names, so it is one group of its own. The
+# extraction's resistors on floating nets sit on the conveyor's own path.
 EXTRACTED = r"x\d+"
 
 GROUPS = [
@@ -34,7 +35,7 @@ for conveyor in CONVEYORS:
         (f"{conveyor}_x", rf"xdogif\.xcore\.x{conveyor}\.({X_STAGE})"),
         (f"{conveyor}_z", rf"xdogif\.xcore\.x{conveyor}\.({Z_PATH})"),
         (f"{conveyor}_cascodes", rf"xdogif\.xcore\.x{conveyor}\.({CASCODE_BIAS})"),
-        (f"{conveyor}_cell", rf"xdogif\.xcore\.x{conveyor}\.({EXTRACTED})"),
+        (f"{conveyor}_cell", rf"xdogif\.xcore\.x{conveyor}(\.({EXTRACTED}))?"),
     ]
 
 # the sum of the groups must match ngspice's total this closely
