@@ -237,7 +237,9 @@ table.
      - The class-AB stage splits the poles at e4.
      - ``pm_out`` on the extracted conveyor, and the conveyor's own ``pm``
        from ``follower`` in ``signoff/iccii.toml``. Schematic: ``pm_out``
-       57.3 degrees at ff_hot, ``follower`` 61.7 to 74.5 degrees.
+       57.3 degrees at ff_hot, ``follower`` 61.7 to 74.5 degrees. Extracted,
+       with 120 fF of compensation: ``pm_out`` 56.2 degrees at worst,
+       ``follower`` 59.6 to 65.6 degrees at tt, ff_cold and ff_hot.
    * - T7
      - At ss, -40 C and 1.32 V with other mixer impedances no DC point was
        found except by the transient fallback.

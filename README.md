@@ -37,7 +37,29 @@ Each conveyor compares the midpoint of a capacitive divider between Y and X (two
 | `reset` | input | high during the start-up hold; shorts the conveyors' divider pseudo-resistors |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 
-RESULTS
+## Results
+
+The three drawn cells (`iccii`, `swbank`, `biasmir`) are simulated from their extracted netlists, and `biasgen`, `midbuf` and the passives from their schematics. Figures are from the whole sign-off run `signoff run signoff/dogif.toml` (CI, the clean clone of this commit), each from the bench named. The corners are the specification's five, at 1.08 V for ss and 1.32 V for ff.
+
+| Figure | tt | Other four corners | Limit | Bench |
+|---|---|---|---|---|
+| High-range centre frequency | 7.90 MHz | 6.41 to 9.86 MHz | 5.6 to 10.4 MHz | `ac` |
+| High-range Q | 4.69 | 4.37 to 5.27 | 3.75 to 6.25 | `ac` |
+| High-range centre gain | -0.04 dB | -0.53 to +0.90 dB | -2 to +2 dB | `ac` |
+| High range at 10 f0 against the ideal biquad | +6.87 dB | +6.58 to +7.20 dB | within 6 dB (own), missed | `ac` |
+| Low-range centre frequency | 2.00 MHz | 1.62 to 2.50 MHz | | `ac` |
+| Low-range Q | 4.28 | 4.07 to 4.49 | | `ac` |
+| Low-range centre gain | -0.86 dB | -1.17 to -0.52 dB | -2 to +2 dB | `ac` |
+| Low range at 10 f0 against the ideal biquad | +1.08 dB | +1.03 to +1.15 dB | within 6 dB (own) | `ac` |
+| Range ratio | 3.955 | 3.939 to 3.963 | 3.68 to 4.32 | `ac` |
+| HD3 at 10 uA peak at f0, high range | -69.1 dBc | -71.8 to -56.6 dBc | at most -40 dBc | `hd3` |
+| Input-referred noise at f0, high range (.noise) | 33.7 pA/rtHz | | at most 15 pA/rtHz, missed | `noise` |
+| Supply power | 1.30 mW | | at most 1.8 mW | `power` |
+| Output conveyor's phase margin in the filter | | 56.2 deg at worst | at least 55 deg | `loop` |
+
+The noise by group at tt, input-referred, is 4.1 pA/rtHz from R1 to R4 and the lead resistors, 4.4 from vmid, 1.4 from the bias generator and mirror bank, 0.3 from the range switches, and 18.8, 19.1 and 19.5 from the input, feedback and output conveyors (`noise`, extracted). On the schematic conveyor, whose device names survive, each conveyor splits into about 15 pA/rtHz from its X stage, 8 from its Z path and 3.3 from its divider (design notes, Class-AB conveyor). The noise row and the 10 f0 row are listed with their analysis in `signoff/pending`, with the other open items.
+
+`make crossings` runs each block's shortest bench at six corners beyond these five (both supplies against the temperature extremes, and the passives' corners against the transistors'), outside CI, into `crossings/results.md`.
 
 ## Start-up
 
@@ -54,7 +76,23 @@ make test       # installs the Python packages, then runs the measurement tests
 
 `make typical` prints each figure with its row and fails only when a bench cannot run; a missed row is printed, not fatal. `make signoff` runs `signoff run signoff/dogif.toml`, every bench at every corner with the mismatch samples, and `.ci/run` does all of it as CI does, for every configuration in `signoff/`. The last line of a sign-off run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make crossings` runs each block's shortest bench at the crossing corners outside CI and writes `crossings/results.md`.
 
-LAYOUT
+## Layout
+
+`layout/draw.py` draws the conveyor, the switch bank and the bias mirror bank from the kit's own device cells, which KLayout makes, and gdstk places them and draws the wiring. `make layout` writes `build/layout/CELL.gds`, and no GDS is kept in the tree. The conveyor's pair is one interleaved island, each Z copy is interleaved with the driver device it copies and each Z mirror's halves with each other, with dummies at both ends, and the four divider capacitors form one common-centroid 2 by 2 group. The bank's eight units are interleaved over two rows, and the mirror's four PMOS outputs are interleaved about one centroid. Each drawn cell has its own configuration (`signoff/iccii.toml`, `signoff/swbank.toml`, `signoff/biasmir.toml`) for DRC, LVS, extraction and one row on the cell alone, and `signoff/dogif.toml` simulates their extracted netlists in every filter bench.
+
+| Cell | DRC errors | LVS | Wiring | Area | Own row on the extracted cell |
+|---|---|---|---|---|---|
+| `iccii` | 0 | match | 870.1 fF | 29712 um2 | `follower` margin 65.6 deg at tt, 61.5 at ff_cold, 59.6 at ff_hot (limit 55) |
+| `swbank` | 0 | match | 330.8 fF | 2130.9 um2 | off conductance of three units at ff_hot |
+| `biasmir` | 0 | match | 156.4 fF | 9177.4 um2 | worst line deviation 0.41% at tt (limit 3%) |
+
+DRC, LVS, wiring and area are from `signoff run signoff/CELL.toml`, and the follower margins from `signoff sim signoff/dogif.toml follower` on the extracted conveyor. `make rules` measures the kit's latch-up tie distance (LU.b) and the space beside wide metal on the three files with the project's own `layout/rules.py`, and `make pictures` redraws the pictures below.
+
+![conveyor](doc/iccii.png)
+
+![switch bank](doc/swbank.png)
+
+![bias mirror bank](doc/biasmir.png)
 
 ## Files
 
