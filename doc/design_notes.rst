@@ -388,6 +388,11 @@ Noise
    other row met on the schematic). The row stays listed in
    ``signoff/pending`` with its figure.
 
+   With the three cells drawn and extracted, ``noise`` at tt reads
+   33.7 pA/rtHz, 18.8 to 19.5 pA/rtHz from each conveyor (CI's sign-off
+   run). The extracted conveyor's devices carry Magic's names, so the noise
+   script counts each conveyor as one group there.
+
 Mid-rail buffer
 ---------------
 

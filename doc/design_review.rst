@@ -248,7 +248,10 @@ table.
        pseudo-resistors in series in place of four 0.15/2 um, which let
        Newton converge at ss_cold where every stepping method had failed.
      - ``make crossings`` records how each bench reached its DC point
-       (``crossings/results.md``).
+       (``crossings/results.md``). With the drawn conveyor extracted, ``ac``
+       at ss_cold_hv again finds no DC point with any of the three mixer
+       impedances, while the five sign-off corners converge by gmin
+       stepping. Listed in ``signoff/pending`` (``crossings``).
    * - T8
      - ``make typical`` ran the mismatch samples and stopped at the first
        missed row.
