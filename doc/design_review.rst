@@ -280,7 +280,9 @@ table.
      - A reset switch shorts each pseudo-resistor and its image during the
        hold.
      - Own row ``divider_hold`` at every corner (0.0076 mV at ss_cold on the
-       schematic, limit 1 mV) and ``startup`` at every corner.
+       schematic, limit 1 mV) and ``startup`` at every corner. With the drawn
+       conveyor extracted the row reads 1.73 to 3.96 mV, listed in
+       ``signoff/pending``; the DC point's balance (``divider_dc``) is met.
 
 Review of the conveyor's redesign
 ---------------------------------
