@@ -389,9 +389,31 @@ Noise
    ``signoff/pending`` with its figure.
 
    With the three cells drawn and extracted, ``noise`` at tt reads
-   33.7 pA/rtHz, 18.8 to 19.5 pA/rtHz from each conveyor (CI's sign-off
-   run). The extracted conveyor's devices carry Magic's names, so the noise
+   33.7 pA/rtHz, 18.8 to 19.5 pA/rtHz from each conveyor (``signoff sim``
+   of ``noise`` at tt, extracted). The extracted conveyor's devices carry Magic's names, so the noise
    script counts each conveyor as one group there.
+
+Operating point of the follower bench
+   With R3 of the follower bench returned to vmid, Newton found no operating
+   point at tt, ss_cold, ss_hot and ff_cold, and the transient fallback left
+   vmid 30 to 70 mV low, so at ss_cold the bench read a 93 MHz crossing where
+   the settled conveyor has 203 MHz. Nodesets of vmid, X and Y, or of every
+   conveyor node from a reset-high solution, did not help. R3 now returns to
+   the bench's stiff mid-rail node, and ``follower`` converges directly at
+   all five corners (schematic).
+
+Noise groups on the extracted conveyor
+   The first sign-off run with the drawn conveyor stopped in the noise script:
+   the extraction adds resistors on floating nets, whose noise vectors sit on
+   the conveyor's own instance path and fitted no group. The conveyor's cell
+   group now takes that path too, and the groups again add up to the total.
+
+Divider balance after the hold, extracted
+   ``divider`` reads 1.73 to 3.96 mV at the five corners with the drawn
+   conveyor extracted (sign-off run of commit f392e26), against 0.0004 mV at
+   tt on the schematic, while the DC point's balance in ``ac`` stays below
+   0.013 mV. The cause in the drawn cell is not traced yet, and the row is
+   listed in ``signoff/pending``.
 
 Mid-rail buffer
 ---------------

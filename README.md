@@ -39,7 +39,7 @@ Each conveyor compares the midpoint of a capacitive divider between Y and X (two
 
 ## Results
 
-The three drawn cells (`iccii`, `swbank`, `biasmir`) are simulated from their extracted netlists, and `biasgen`, `midbuf` and the passives from their schematics. Figures are from the whole sign-off run `signoff run signoff/dogif.toml` (CI, the clean clone of this commit), each from the bench named. The corners are the specification's five, at 1.08 V for ss and 1.32 V for ff.
+The three drawn cells (`iccii`, `swbank`, `biasmir`) are simulated from their extracted netlists, and `biasgen`, `midbuf` and the passives from their schematics. Figures are from the whole sign-off run `signoff run signoff/dogif.toml` in `.ci/run` on a clean clone of commit f392e26, whose circuits, layout script and benches are those of this tree (later commits changed the noise script, the pending list and the documents), each from the bench named. The noise figures are from `signoff sim signoff/dogif.toml noise --corner tt --samples 0` on this tree, because the noise script of that run stopped on the extracted conveyor's floating-net resistors. The corners are the specification's five, at 1.08 V for ss and 1.32 V for ff.
 
 | Figure | tt | Other four corners | Limit | Bench |
 |---|---|---|---|---|
