@@ -2,11 +2,12 @@
 
 PYTHON ?= python3
 CONFIG := signoff/dogif.toml
+SCHEMATIC_CONFIG := signoff/dogif_schematic.toml
 TYPICAL := ac hd3 noise power loop midloop startup tone divider follower iccii_ac model
 
 CELLS := swbank biasmir iccii
 
-.PHONY: all setup sizing layout rules pictures typical crossings test signoff clean model records
+.PHONY: all setup sizing layout rules pictures typical crossings test signoff clean model records schematic wireload
 
 all: typical
 
@@ -23,6 +24,18 @@ sizing: setup
 layout: setup
 	$(PYTHON) layout/draw.py $(CELLS)
 
+# The conveyor's schematic for simulation: its devices with the drawn cell's wire loads.
+# LVS reads circuit/iccii.spice alone, which can hold no ideal capacitor.
+schematic: build/schematic/iccii.spice
+
+build/schematic/iccii.spice: circuit/iccii.spice circuit/iccii_wires.inc layout/wireload.py
+	$(PYTHON) layout/wireload.py merge iccii circuit/iccii.spice circuit/iccii_wires.inc --output $@
+
+# Remakes the wire loads from the drawn conveyor's extraction; commit the result.
+wireload: layout
+	signoff extract signoff/iccii.toml iccii
+	$(PYTHON) layout/wireload.py estimate iccii build/extracted/iccii.spice circuit/iccii.spice --output circuit/iccii_wires.inc
+
 # Measures the files that make layout last wrote.
 rules: setup
 	$(PYTHON) layout/rules.py $(CELLS:%=build/layout/%.gds)
@@ -35,13 +48,16 @@ pictures: layout
 
 # One run of each main bench at tt, no mismatch samples. A missed row is printed and the
 # loop goes on; only a bench that gives no figures at all stops the target.
-typical: setup layout model logic
+typical: setup layout schematic model logic
 	@failed=""; \
 	for bench in $(TYPICAL); do \
 	  out=$$(signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/typical/$$bench 2>&1); \
 	  echo "$$out"; \
 	  echo "$$out" | head -n 1 | grep -Eq "^$$bench tt: [A-Za-z0-9_]+=" || failed="$$failed $$bench"; \
 	done; \
+	out=$$(signoff sim $(SCHEMATIC_CONFIG) ac --corner tt --samples 0 --out build/typical/ac_schematic 2>&1); \
+	echo "$$out"; \
+	echo "$$out" | head -n 1 | grep -Eq "^ac tt: [A-Za-z0-9_]+=" || failed="$$failed ac_schematic"; \
 	if [ -n "$$failed" ]; then echo "benches that did not run:$$failed"; exit 1; fi
 
 # Outside CI: each block's shortest bench at the crossings, into crossings/results.md.
@@ -72,8 +88,9 @@ records: setup layout model
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup sizing layout model logic
+signoff: setup sizing layout schematic model logic
 	signoff run $(CONFIG)
+	signoff run $(SCHEMATIC_CONFIG)
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@
 *   ibn    5 uA sunk from the mirror bank (NMOS diode here)
 *   ibp    5 uA sourced by the mirror bank (PMOS diode here)
 *   reset  high during the start-up hold: shorts the divider's pseudo-resistors
+* Wire loads of the drawn cell, for simulation, are in iccii_wires.inc (LVS reads this file alone).
 * Class-AB X driver: the PMOS is driven from the first stage's output g, the NMOS from g through
 * Ccp onto a gate held at a replica bias by a 1.6 MOhm line, so both push and pull are active at f0.
 .subckt iccii y x xs z vmid ibn ibp reset vdd vss

@@ -341,6 +341,50 @@ Compensation against the drawn conveyor
    ``follower`` on the extracted cell reads 65.6 degrees at tt, 61.5 at
    ff_cold and 59.6 at ff_hot. The cost is lag, which the leads take.
 
+Centre gain on the schematic
+   The specification's centre-gain row names schematic transistors, and
+   ``signoff/dogif_schematic.toml`` runs ``ac`` with every cell from its
+   schematic at tt and at 1.08 and 1.32 V against -40 and 85 C for tt, ss
+   (wcs) and ff (bcs). Its first run read gain_hi -2.13 dB (q_hi 3.66) at
+   ss_hot_hv, against -2 dB. The conveyor's schematic then carried no wire
+   loads (Wire loads kept apart from the conveyor's schematic, below), while
+   the C1 leads were sized on the extracted conveyor with its 870 fF of
+   wiring. The schematic conveyor lagged less (``iccii_ac`` at tt,
+   0.0338 rad at 8 MHz against 0.0490 extracted), the leads over-compensated
+   it, and q_hi on the schematic ran 3.66 to 4.40 over the 13 corners where
+   the extracted filter gives 4.23 to 5.75 at the 11 that converge.
+
+   The schematic now carries the drawn cell's wiring. ``layout/wireload.py``
+   lumps each named net's extracted capacitance to vss (38 capacitors of
+   9.6 to 59.5 fF), and ``iccii_ac`` on the schematic with them reads 0.0498,
+   0.0557 and 0.0478 rad at tt, ss_hot and ff_cold against 0.0490, 0.0556
+   and 0.0463 extracted. Keeping the couplings of 2 fF or more between named
+   nets as capacitors of their own read 0.0511 at tt and was not taken. With
+   the lumped loads the 12 corners that reach a DC point read gain_hi
+   -0.99 to +1.70 dB (q_hi 4.15 to 5.67) and gain_lo -1.22 to -0.45 dB, and
+   the extracted filter gives -0.85 to +1.79 dB and -1.17 to -0.46 dB at the
+   11 corners of the same sweep that converge (``signoff sim`` of each
+   netlist at each corner). No device changed, so the layout, the extracted
+   netlists, the model's fit and the noise stand. A shorter lead alone would
+   have mended the schematic and broken the drawn filter, which reads
+   +1.79 dB at ff_cold_lv.
+
+Operating point at ss_cold_hv on the schematic
+   With the wire loads ``ac`` at ss_cold_hv finds no DC point on the
+   schematic, and before them it found one. The difference is only the order
+   of the netlist's lines. A probe deck of the ``ac`` deck's two operating
+   points (both ranges, ss_cold_hv, schematic) shows it. Of four random
+   orders of the conveyor's device lines, the same two fail with and without
+   the wire loads. With the bench's nodesets, three of eight orders of the
+   wire-load lines reach both points. Without the nodesets five of eight do,
+   with nodesets on the chains' gates and inner nodes as well three of seven,
+   and with one on vmid three of seven. With 125 MOhm resistors in place of
+   the four pseudo-resistors six of six orders reach both points, so the
+   chain is the part to change (Pseudo-resistor chains and the operating
+   point at ss_cold, below). In an order that converges ss_cold_hv reads
+   gain_hi -0.46 dB and gain_lo -0.86 dB. The same sweep of the extracted
+   filter finds no point at ss_cold_hv, as listed, nor at tt_cold_hv.
+
 Pseudo-resistor chains and the operating point at ss_cold
    With four 0.15/2 um pseudo-resistors in series from a to m, ``ac`` and
    ``follower`` found no operating point at ss_cold: gmin and source stepping
@@ -727,10 +771,12 @@ Metal1 area at the series pseudo-resistor fingers
    over a 0.15 um finger is 0.16 by 0.26 um. A strip without a net is now
    lengthened to 0.6 um.
 
-Wire loads left in the conveyor's schematic
-   LVS refused ``iccii`` while its schematic held the estimated wire loads,
-   which are ideal capacitors. They were removed, and the extracted netlist
-   carries the wiring instead.
+Wire loads kept apart from the conveyor's schematic
+   LVS refuses ``iccii`` while its schematic holds wire loads, which are ideal
+   capacitors, so ``circuit/iccii.spice`` holds the devices alone. The drawn
+   cell's wiring is kept in ``circuit/iccii_wires.inc`` (Centre gain on the
+   schematic, above), and ``make schematic`` merges the two into the netlist
+   that ``signoff/dogif_schematic.toml`` simulates.
 
 A strap on the column of vss
    The first cut in two columns failed LVS with ``ibn`` and ``vss`` shorted.

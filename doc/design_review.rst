@@ -532,6 +532,13 @@ with the three drawn cells extracted (W1 to W3).
      - watch
      - None needed. The margin is printed at every corner.
      - ``pm_out``.
+   * - W4
+     - The schematic conveyor had no wire loads, so the C1 lead
+       over-compensated it. gain_hi read -2.13 dB at ss, 1.32 V, 85 C.
+     - moderate
+     - The drawn cell's wiring, lumped per net, is simulated with the
+       schematic.
+     - ``signoff/dogif_schematic.toml``, gains at 13 corners.
 
 The cases that showed no fault: Q and gain depend on the loop's total lead,
 not on its split (hand calculation: a lead resistor adds about Rl/R1^2 of
