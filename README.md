@@ -49,11 +49,13 @@ The three drawn cells (`iccii`, `swbank`, `biasmir`) are simulated from their ex
 | High-range Q | 4.67 | 4.33 to 5.29 | 3.75 to 6.25 | `ac` | extracted |
 | High-range Q, 20 mismatch samples | 4.47 to 4.87 | | 3.75 to 6.25 | `ac` | extracted |
 | High-range centre gain | +0.00 dB | -0.54 to +1.00 dB | -2 to +2 dB | `ac` | extracted |
+| High-range centre gain | -0.13 dB | -0.69 to +0.91 dB | -2 to +2 dB | `ac` | schematic, conveyor with its drawn wire loads |
 | High-range centre gain, 20 mismatch samples | -0.41 to +0.35 dB | | -2 to +2 dB | `ac` | extracted |
 | High range at 10 f0 against the ideal biquad | +5.00 dB | +4.69 to +5.30 dB | within 6 dB (own) | `ac` | extracted |
 | Low-range centre frequency | 2.00 MHz | 1.62 to 2.51 MHz | | `ac` | extracted |
 | Low-range Q | 4.28 | 4.06 to 4.50 | | `ac` | extracted |
 | Low-range centre gain | -0.85 dB | -1.17 to -0.50 dB | -2 to +2 dB | `ac` | extracted |
+| Low-range centre gain | -0.89 dB | -1.22 to -0.49 dB | -2 to +2 dB | `ac` | schematic, conveyor with its drawn wire loads |
 | Low range at 10 f0 against the ideal biquad | +0.85 dB | +0.78 to +0.92 dB | within 6 dB (own) | `ac` | extracted |
 | Range ratio | 3.986 | 3.970 to 3.994 | 3.68 to 4.32 | `ac` | extracted |
 | HD3 at 10 uA peak at f0, high range | -68.4 dBc | -72.1 to -56.7 dBc | at most -40 dBc | `hd3` | extracted |
@@ -64,6 +66,8 @@ The three drawn cells (`iccii`, `swbank`, `biasmir`) are simulated from their ex
 | Model against transistors, high-range f0 | 0.94% low | 0.79 to 1.07% low | at most 5% | `model` | model, and extracted conveyor with schematic `biasmir` and `swbank` |
 | Logic testbench failures, and unknown outputs after reset | 0 and 0 | no analog corner | 0 | `rtl` | RTL in Icarus |
 | Flow's worst setup and hold slack, and violations after routing | 9.76 ns, 0.10 ns and 0 | worst of its slow and fast corners | at least 0 ns, and 0 | `flow` | stock OpenROAD flow, 20 ns clock |
+
+The specification's centre-gain row names schematic transistors, so `signoff/dogif_schematic.toml` runs `ac` with every cell from its schematic. The conveyor's schematic is simulated with the wire loads of its drawn cell (`circuit/iccii_wires.inc`), because the phase lead on C1 is sized against the drawn conveyor's lag. Besides the five corners it runs the ends of supply and temperature for each process (tt, ss with wcs passives, ff with bcs passives), where the schematic reads -0.99 to +1.70 dB in the high range and -1.13 to -0.45 dB in the low range. At ss, 1.32 V and -40 C it finds no DC point, and both rows are listed in `signoff/pending` there. The schematic rows above are from `signoff run signoff/dogif_schematic.toml` on commit d97972a, and the datasheet gives every corner.
 
 The noise by group at tt, input-referred, is 4.06 pA/rtHz from R1 to R4 and the lead resistors, 3.60 from vmid, 1.13 from the bias generator and mirror bank, 0.32 from the range switches, 0.02 from the capacitors, and 18.87, 19.17 and 19.55 from the input, feedback and output conveyors (`noise`, extracted). On the schematic conveyor, whose device names survive, each conveyor splits into about 15 pA/rtHz from its X stage, 8 from its Z path and 3.3 from its divider (design notes, Class-AB conveyor). The noise row and the conveyor's own rows on its lag and Z gain are listed with their analysis in `signoff/pending`, with the other open items.
 
@@ -107,7 +111,7 @@ make typical    # installs the Python packages, draws the cells, compiles the mo
 make test       # installs the Python packages, then runs the measurement tests
 ```
 
-`make typical` prints each figure with its row and fails only when a bench cannot run; a missed row is printed, not fatal. `make signoff` runs `signoff run signoff/dogif.toml`, every bench at every corner with the mismatch samples, and `.ci/run` does all of it as CI does, for every configuration in `signoff/`. The last line of a sign-off run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make crossings` runs each block's shortest bench at the crossing corners outside CI and writes `crossings/results.md`. `make logic` compiles the RTL for `d_cosim`, `make flow` runs the stock flow alone, `make model` compiles the behavioural conveyor, `make records` writes the model's records, and `make plots` redraws the datasheet's plots from the last sign-off run.
+`make typical` prints each figure with its row and fails only when a bench cannot run; a missed row is printed, not fatal. `make signoff` runs `signoff run signoff/dogif.toml`, every bench at every corner with the mismatch samples, and then `signoff/dogif_schematic.toml`, and `.ci/run` does all of it as CI does, for every configuration in `signoff/`. The last line of a sign-off run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make crossings` runs each block's shortest bench at the crossing corners outside CI and writes `crossings/results.md`. `make logic` compiles the RTL for `d_cosim`, `make flow` runs the stock flow alone, `make model` compiles the behavioural conveyor, `make records` writes the model's records, and `make plots` redraws the datasheet's plots from the last sign-off run. `make schematic` merges the conveyor's schematic with its wire loads into `build/schematic/iccii.spice`, and `make wireload` remakes `circuit/iccii_wires.inc` from the drawn conveyor's extraction after a layout change.
 
 ## Layout
 
@@ -118,6 +122,8 @@ make test       # installs the Python packages, then runs the measurement tests
 | `iccii` | 0 | match | 870.4 fF | 29712 um2 | `follower` margin 66.6 deg at tt, 68.9 at ss_cold, 69.4 at ss_hot, 62.9 at ff_cold, 60.8 at ff_hot (limit 55) |
 | `swbank` | 0 | match | 330.8 fF | 2130.9 um2 | off conductance of three units 0.37 uS at ff_hot (limit 1 uS) |
 | `biasmir` | 0 | match | 161.0 fF | 9289.6 um2 | worst line deviation 0.17% at tt, 1.58% at worst over the five corners (limit 3%) |
+
+LVS reads `circuit/iccii.spice`, which holds the conveyor's devices alone. `layout/wireload.py` lumps each of its nets' extracted capacitance to vss into `circuit/iccii_wires.inc`, which the all-schematic runs add to it.
 
 DRC, LVS, wiring and area are from `signoff run signoff/CELL.toml` in the CI run of commit 90a9ae3, and the follower margins from the `follower` rows of its `signoff/dogif.toml` run on the extracted conveyor. `make rules` measures the kit's latch-up tie distance (LU.b) and the space beside wide metal on the three files with the project's own `layout/rules.py`, and `make pictures` redraws the pictures below.
 
@@ -131,11 +137,11 @@ DRC, LVS, wiring and area are from `signoff run signoff/CELL.toml` in the CI run
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | one SPICE subcircuit a block: `iccii`, `biasgen`, `biasmir`, `midbuf`, `swbank`, and the upper levels `dogif_core` and `dogif` |
+| `circuit/` | one SPICE subcircuit a block: `iccii`, `biasgen`, `biasmir`, `midbuf`, `swbank`, and the upper levels `dogif_core` and `dogif`; the conveyor's wire loads, generated from its extraction |
 | `bench/` | ngspice decks, one a bench, and the shared fixtures |
 | `measure/` | the benches' post-scripts |
 | `sizing/` | gm/ID table sweep of the kit's sg13_lv devices, written to `build/sizing` |
-| `layout/` | the drawing script, its KLayout helpers for device cells and pictures, and the rule measurement |
+| `layout/` | the drawing script, its KLayout helpers for device cells and pictures, the rule measurement and the wire-load estimate |
 | `crossings/` | the crossing corners, their runner and the committed results table |
 | `signoff/` | the sign-off configurations, the specification's locked limits and the pending list |
 | `tests/` | tests of the measurements and the layout rules, their own cases, and the planted faults |

@@ -21,6 +21,8 @@ Unless a table says otherwise, every figure is from the CI run of commit 90a9ae3
 
 The filter benches simulate `iccii`, `swbank` and `biasmir` from their extracted netlists (capacitance only), and `biasgen`, `midbuf` and the passives from their schematics. The tables call that netlist "extracted". A figure of a block that is not drawn is marked "schematic". The model, logic and flow figures say what they ran on.
 
+The specification's centre-gain row names schematic transistors. `signoff/dogif_schematic.toml` therefore runs the `ac` bench with every cell from its schematic, at the five corners and at the ends of supply and temperature for each process. The conveyor's schematic holds its devices alone, which LVS compares with the layout, so those runs add the wire loads of the drawn conveyor, each net's extracted capacitance lumped to vss (`circuit/iccii_wires.inc`). The tables call that netlist "schematic". Its figures are from `signoff run signoff/dogif_schematic.toml` on commit d97972a.
+
 ## Main function
 
 The `tone` bench runs the filter as the system does. The supply ramps from zero in 1 us with the high range requested, and `dogif_ctrl` runs in ngspice through `d_cosim` on a 16 MHz clock, with `rst_n` released at 1.53 us. The logic holds the low range and the divider reset through its start-up count, applies the high range and raises `ready`. The low range is requested at 54.03 us, and `ready` rises again after the settling count. A 10 uA peak tone runs at each range's f0, which the deck's own `.ac` finds, and each gain is read over whole periods from the rise of `ready` to the end of that tone. The netlist is extracted, with the logic as RTL.
@@ -37,21 +39,38 @@ The `ready` times are set by the logic's counts and barely move over the corners
 
 ## Frequency response
 
-f0, Q and the centre gain are read from the `ac` bench's sweep of |Iout/Iin|. The stopband figure is the response at 10 f0 against the centre, less that of the ideal biquad with the measured f0 and Q. All figures are extracted.
+f0, Q and the centre gain are read from the `ac` bench's sweep of |Iout/Iin|. The stopband figure is the response at 10 f0 against the centre, less that of the ideal biquad with the measured f0 and Q. The figures are extracted unless the row says schematic.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | High-range f0 (MHz) | 7.98 | 6.66 | 6.47 | 9.96 | 9.51 | 5.6 to 10.4 |
 | High-range Q | 4.67 | 4.90 | 4.33 | 5.29 | 5.11 | 3.75 to 6.25 |
 | High-range centre gain (dB) | +0.00 | +0.38 | -0.54 | +1.00 | +0.91 | -2 to +2 |
+| High-range centre gain, schematic (dB) | -0.13 | +0.21 | -0.69 | +0.91 | +0.77 | -2 to +2 |
 | High range at 10 f0 against the ideal biquad (dB) | +5.00 | +4.76 | +4.69 | +5.30 | +5.00 | -6 to +6 (own) |
 | Low-range f0 (MHz) | 2.00 | 1.67 | 1.62 | 2.51 | 2.40 | |
 | Low-range Q | 4.28 | 4.30 | 4.06 | 4.50 | 4.26 | |
 | Low-range centre gain (dB) | -0.85 | -0.84 | -1.17 | -0.50 | -0.75 | -2 to +2 |
+| Low-range centre gain, schematic (dB) | -0.89 | -0.88 | -1.22 | -0.49 | -0.77 | -2 to +2 |
 | Low range at 10 f0 against the ideal biquad (dB) | +0.85 | +0.80 | +0.78 | +0.92 | +0.88 | -6 to +6 (own) |
 | Range ratio, f0 high over f0 low | 3.986 | 3.994 | 3.994 | 3.973 | 3.970 | 3.68 to 4.32 |
 
-The stretch row for the high-range Q (4.5 to 5.5) is missed at ss_hot, where Q is 4.33. The specification sets no Q row for the low range. Most of the spread in f0 is the passives' own, since rppd and cap_cmim each move by about 10% between the wcs and bcs corners.
+The schematic reads Q 4.58 at tt and 4.24 to 5.21 at the other four corners in the high range, a little below the extracted filter, so its high-range gain is 0.09 to 0.17 dB lower.
+
+At the ends of supply and temperature beyond the five corners the centre gain reads as below. The schematic figures are from the same run as above. The extracted ones are from `signoff sim` of the `ac` bench at each corner on commit 66be635, with the three drawn cells extracted, and no later commit changes a device or the layout. The extracted filter finds no DC point at tt and at ss with 1.32 V and -40 C, and the schematic none at ss there (Open rows).
+
+| Corner | High-range gain, schematic (dB) | High-range gain, extracted (dB) | Low-range gain, schematic (dB) | Low-range gain, extracted (dB) |
+|---|---|---|---|---|
+| tt, 1.08 V, -40 C | +0.80 | +0.94 | -0.70 | -0.67 |
+| tt, 1.32 V, -40 C | +0.09 | no DC point | -0.71 | no DC point |
+| tt, 1.08 V, 85 C | +0.09 | +0.24 | -1.03 | -0.99 |
+| tt, 1.32 V, 85 C | -0.26 | -0.12 | -0.96 | -0.92 |
+| ss, wcs, 1.32 V, -40 C | no DC point | no DC point | no DC point | no DC point |
+| ss, wcs, 1.32 V, 85 C | -0.99 | -0.85 | -1.13 | -1.08 |
+| ff, bcs, 1.08 V, -40 C | +1.70 | +1.79 | -0.45 | -0.46 |
+| ff, bcs, 1.08 V, 85 C | +1.15 | +1.29 | -0.81 | -0.79 |
+
+The limit is -2 to +2 dB in both ranges. The stretch row for the high-range Q (4.5 to 5.5) is missed at ss_hot, where Q is 4.33. The specification sets no Q row for the low range. Most of the spread in f0 is the passives' own, since rppd and cap_cmim each move by about 10% between the wcs and bcs corners.
 
 Both ranges meet the stopband row at every corner. The whole phase lead sits on C1, whose lead resistors put their zero on n1 inside the loop, and the plates of C2 go straight to their switches. The input node therefore keeps falling above f0 (Design notes, Response at 10 f0 set by the lead on the input node). The high range still stands 4.7 to 5.3 dB above the ideal biquad at 10 f0 and levels out near -30 dB towards 200 MHz, the end of the sweep. The low range stays within 0.92 dB of the ideal biquad.
 
@@ -207,11 +226,12 @@ The three conveyors, the switch bank, the mirror bank and the passives come to a
 
 ## Open rows
 
-These rows are unmet in the CI run of commit 90a9ae3, extracted. The first three are listed in `signoff/pending` with their analysis.
+These rows are unmet in the CI run of commit 90a9ae3, extracted, and in the schematic run of commit d97972a. All but the stretch row are listed in `signoff/pending` with their analysis.
 
 | Row | Figure | Limit |
 |---|---|---|
 | Input-referred noise at f0, tt | 33.71 pA/rtHz | at most 15 pA/rtHz (specification) |
 | Conveyor lag at 8 MHz, Z against X current | 0.0641 rad at ss_cold | 0.0376 to 0.0576 rad (own) |
 | Conveyor Z over X current gain | 0.9629 at ss_hot, 0.9692 at ff_hot | 0.97 to 1.03 (own) |
+| Centre gain on the schematic, both ranges | not measured at ss, wcs, 1.32 V and -40 C, which has no DC point; -0.46 and -0.86 dB where another order of the netlist's lines converges | -2 to +2 dB (specification) |
 | High-range Q, stretch | 4.33 at ss_hot | 4.5 to 5.5 (stretch, gates nothing) |
