@@ -91,8 +91,8 @@ def merged_text(schematic, loads, cell):
     for line in lines:
         if not line.startswith(("*", PREFIX)):
             raise Unreadable(f"wire-load line {line!r} is no {PREFIX} capacitor")
-    end = re.search(rf"(?im)^\.ends(\s+{re.escape(cell)})?\s*$", schematic)
-    return schematic[:end.start()] + "\n".join(lines) + "\n" + schematic[end.start():]
+    end = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^(\.ends\b)", schematic).start(1)
+    return schematic[:end] + "\n".join(lines) + "\n" + schematic[end:]
 
 
 def main(argv=None):

@@ -44,6 +44,14 @@ def test_merge_puts_the_loads_inside_the_subcircuit():
     assert "XR1 c n vss" in body
 
 
+def test_merge_finds_its_own_subcircuit_after_another():
+    other = ".subckt other p q\nR1 p q 1k\n.ends\n"
+    text = wireload.merged_text(other + SCHEMATIC, "Cw_a a vss 3.0f\n", "cell")
+    first, second = text.split(".ends", 1)[0], text.split(".ends", 2)[1]
+    assert "Cw_a" not in first
+    assert "Cw_a a vss 3.0f" in second
+
+
 @pytest.mark.parametrize("loads_text", ["", "* nothing\n", "Cw_a a vss 3f\nR1 a b 1k\n"])
 def test_merge_refuses_a_bad_load_file(loads_text):
     with pytest.raises(wireload.Unreadable):
