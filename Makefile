@@ -48,16 +48,17 @@ pictures: layout
 
 # One run of each main bench at tt, no mismatch samples. A missed row is printed and the
 # loop goes on; only a bench that gives no figures at all stops the target.
+# Each run is CONFIG:BENCH:FOLDER.
+TYPICAL_RUNS := $(foreach bench,$(TYPICAL),$(CONFIG):$(bench):$(bench)) $(SCHEMATIC_CONFIG):ac:ac_schematic
+
 typical: setup layout schematic model logic
 	@failed=""; \
-	for bench in $(TYPICAL); do \
-	  out=$$(signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/typical/$$bench 2>&1); \
+	for run in $(TYPICAL_RUNS); do \
+	  config=$${run%%:*}; rest=$${run#*:}; bench=$${rest%%:*}; folder=$${rest#*:}; \
+	  out=$$(signoff sim $$config $$bench --corner tt --samples 0 --out build/typical/$$folder 2>&1); \
 	  echo "$$out"; \
-	  echo "$$out" | head -n 1 | grep -Eq "^$$bench tt: [A-Za-z0-9_]+=" || failed="$$failed $$bench"; \
+	  echo "$$out" | head -n 1 | grep -Eq "^$$bench tt: [A-Za-z0-9_]+=" || failed="$$failed $$folder"; \
 	done; \
-	out=$$(signoff sim $(SCHEMATIC_CONFIG) ac --corner tt --samples 0 --out build/typical/ac_schematic 2>&1); \
-	echo "$$out"; \
-	echo "$$out" | head -n 1 | grep -Eq "^ac tt: [A-Za-z0-9_]+=" || failed="$$failed ac_schematic"; \
 	if [ -n "$$failed" ]; then echo "benches that did not run:$$failed"; exit 1; fi
 
 # Outside CI: each block's shortest bench at the crossings, into crossings/results.md.
