@@ -30,7 +30,7 @@ Each conveyor compares the midpoint of a capacitive divider between Y and X (two
 
 | Pin | Direction | Description |
 |---|---|---|
-| `iin` | input | signal current from the mixer |
+| `iin` | input | signal current from the mixer (figures with a 200 kOhm, 0.2 pF mixer, see the datasheet, Runs and netlists) |
 | `iout` | output | filtered current into the next stage, returned to mid-rail |
 | `vref` | input | mid-rail reference from the system, vdd/2 through up to 10 kOhm |
 | `range_lo` | input | high selects the 2 MHz range; must be high during power-up (from `dogif_ctrl`) |

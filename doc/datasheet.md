@@ -6,7 +6,7 @@ DOGIF is a second-order current-mode bandpass filter for the IF strip of a low-I
 
 | Pin | Direction | Description |
 |---|---|---|
-| `iin` | input | signal current from the mixer, 10 uA peak at full scale |
+| `iin` | input | signal current from the mixer, 10 uA peak at full scale (figures with a 200 kOhm, 0.2 pF mixer, see Runs and netlists) |
 | `iout` | output | filtered current into the next stage, returned to mid-rail |
 | `vref` | input | mid-rail reference from the system, vdd/2 through up to 10 kOhm |
 | `range_lo` | input | high selects the 2 MHz range, and must be high during power-up (from the logic's `range_lo`) |
@@ -18,6 +18,8 @@ The logic's own pins are listed under Control logic.
 ## Runs and netlists
 
 Unless a table says otherwise, every figure is from the CI run of commit 90a9ae3 (`.ci/run` on a clean clone with an empty HOME), spec rows of its `signoff run signoff/dogif.toml`. Its verdict is SIGNOFF OPEN, with 52 of 55 rows met and the three misses listed under Open rows. Its corners are the specification's five: tt (1.2 V, 27 C), ss_cold and ss_hot (ss devices with wcs passives, 1.08 V, -40 and 85 C), and ff_cold and ff_hot (ff devices with bcs passives, 1.32 V, -40 and 85 C). The mismatch figures take 20 fixed-seed samples at tt (10 for HD3).
+
+Every figure of the whole filter, from the benches that hold `dogif` and from the model's filter runs, is measured with the mixer modelled as 200 kOhm in parallel with 0.2 pF and the next stage as 2 kOhm in parallel with 1 pF, both returned to mid-rail (`bench/fixture.inc`). The gain is the output current over the mixer's source current. A mixer of lower output resistance lowers Q and the centre gain, and more mixer capacitance lowers f0 and the range ratio. The block benches of the conveyor, the switch bank, the bias and the mid-rail buffer carry their own loads instead.
 
 The filter benches simulate `iccii`, `swbank` and `biasmir` from their extracted netlists (capacitance only), and `biasgen`, `midbuf` and the passives from their schematics. The tables call that netlist "extracted". A figure of a block that is not drawn is marked "schematic". The model, logic and flow figures say what they ran on.
 
@@ -88,7 +90,7 @@ HD3 is read from the `hd3` transient with a 10 uA peak tone at the f0 that the d
 
 ## Noise
 
-The input-referred noise current at the high-range f0 (7.977 MHz) is 33.71 pA/rtHz at tt and 27 C, extracted. This misses the specification's limit of 15 pA/rtHz. The figure is an estimate from `.noise` at the DC operating point. The mixer's 200 kOhm and the next stage's 2 kOhm are noiseless in the bench because their noise belongs to the neighbouring blocks, while the 10 kOhm `vref` feed keeps its own.
+The input-referred noise current at the high-range f0 (7.977 MHz) is 33.71 pA/rtHz at tt and 27 C, extracted. This misses the specification's limit of 15 pA/rtHz. The figure is an estimate from `.noise` at the DC operating point. The resistances of the mixer and the next stage (Runs and netlists) are noiseless in the bench because their noise belongs to the neighbouring blocks, while the 10 kOhm `vref` feed keeps its own.
 
 The breakdown below groups `.noise`'s device contributions at f0 and refers them to the input. The groups add up to the total in power. Each extracted conveyor has lost its device names, so it is one group.
 
