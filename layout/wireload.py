@@ -18,14 +18,19 @@ class Unreadable(Exception):
     pass
 
 
-def subcircuit(text, cell):
-    """The port list and the body lines of one subcircuit, with continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)\n(.*?)^\.ends\b", joined)
+def found_subcircuit(text, cell):
+    """The match of one subcircuit; its group 1 runs from the name to the start of the .ends line."""
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends\b", text)
     if not found:
         raise Unreadable(f"no subcircuit {cell}")
-    ports = [word for word in found.group(1).split() if "=" not in word]
-    return ports, found.group(2).splitlines()
+    return found
+
+
+def subcircuit(text, cell):
+    """The port list and the body lines of one subcircuit, with continuation lines joined."""
+    head, _, body = re.sub(r"\n\+", " ", found_subcircuit(text, cell).group(1)).partition("\n")
+    ports = [word for word in head.split() if "=" not in word]
+    return ports, body.splitlines()
 
 
 def schematic_nets(text, cell):
@@ -91,7 +96,7 @@ def merged_text(schematic, loads, cell):
     for line in lines:
         if not line.startswith(("*", PREFIX)):
             raise Unreadable(f"wire-load line {line!r} is no {PREFIX} capacitor")
-    end = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^(\.ends\b)", schematic).start(1)
+    end = found_subcircuit(schematic, cell).end(1)
     return schematic[:end] + "\n".join(lines) + "\n" + schematic[end:]
 
 
