@@ -19,7 +19,7 @@ The logic's own pins are listed under Control logic.
 
 Unless a table says otherwise, every figure is from the CI run of commit 90a9ae3 (`.ci/run` on a clean clone with an empty HOME), spec rows of its `signoff run signoff/dogif.toml`. Its verdict is SIGNOFF OPEN, with 52 of 55 rows met and the three misses listed under Open rows. Its corners are the specification's five: tt (1.2 V, 27 C), ss_cold and ss_hot (ss devices with wcs passives, 1.08 V, -40 and 85 C), and ff_cold and ff_hot (ff devices with bcs passives, 1.32 V, -40 and 85 C). The mismatch figures take 20 fixed-seed samples at tt (10 for HD3).
 
-Every figure of the whole filter, from the benches that hold `dogif` and from the model's filter runs, is measured with the mixer modelled as 200 kOhm in parallel with 0.2 pF and the next stage as 2 kOhm in parallel with 1 pF, both returned to mid-rail (`bench/fixture.inc`). The gain is the output current over the mixer's source current. A mixer of lower output resistance lowers Q and the centre gain, and more mixer capacitance lowers f0 and the range ratio. The block benches of the conveyor, the switch bank, the bias and the mid-rail buffer carry their own loads instead.
+Every figure of the whole filter, from the benches that hold `dogif` or its core `dogif_core` (the `loop` and `midloop` benches) and from the model's filter runs, is measured with the mixer modelled as 200 kOhm in parallel with 0.2 pF and the next stage as 2 kOhm in parallel with 1 pF, both returned to mid-rail (`bench/fixture.inc`). The gain is the output current over the mixer's source current. A mixer of lower output resistance lowers Q and the centre gain, and more mixer capacitance lowers f0 and the range ratio. The block benches of the conveyor, the switch bank, the bias and the mid-rail buffer carry their own loads instead.
 
 The filter benches simulate `iccii`, `swbank` and `biasmir` from their extracted netlists (capacitance only), and `biasgen`, `midbuf` and the passives from their schematics. The tables call that netlist "extracted". A figure of a block that is not drawn is marked "schematic". The model, logic and flow figures say what they ran on.
 
